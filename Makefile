@@ -1,0 +1,53 @@
+# Menvig build and test
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlists seq stimuli macro checkerboard test pytest signoff clean
+
+all: netlists seq stimuli checkerboard
+
+netlists: $(NETLISTS)
+
+# xschem quits with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
+	@test -s $@
+
+seq: build/rtl/menvig_drive.vvp
+
+build/rtl/menvig_drive.vvp: rtl/menvig_seq.sv tb/menvig_drive.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+stimuli: build/benches/harness.inc
+
+build/benches/harness.inc: menvig/stimulus.py
+	$(PYTHON) -m menvig.stimulus build/benches
+
+# the macro's top level is typed out by its script; this keeps the two in step
+macro: spice/menvig_macro.py
+	$(PYTHON) spice/menvig_macro.py build/menvig_macro.sp
+	cmp build/menvig_macro.sp spice/menvig_macro.sp
+
+checkerboard: netlists seq stimuli macro
+	signoff sim signoff/menvig.toml checkerboard --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists seq stimuli macro
+	@set -e; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+// Drives the transistor macro from ngspice through d_cosim. It runs the
+// access sequencer from its own 800 MHz clock, plays a program of writes,
+// reads and clock-stopped retention windows, and counts every read bit that
+// differs from a reference copy of the memory (an unknown level counts too).
+`timescale 1ps/1ps
+
+module menvig_drive #(
+  parameter int PERIOD_PS = 1250
+) (
+  input  logic [15:0] q,
+  output logic [25:0] ctrl
+);
+
+  localparam int STEPS = 256;
+  localparam logic [3:0] OP_END = 4'd0, OP_WRITE = 4'd1, OP_READ = 4'd2, OP_HOLD = 4'd3;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        clock_on = 1'b0;
+  logic        done_never = 1'b0;
+  logic        hold = 1'b0;
+  logic        req = 1'b0;
+  logic        we = 1'b0;
+  logic [3:0]  addr = 4'd0;
+  logic [15:0] din = 16'd0;
+
+  logic [3:0]  a_q;
+  logic [15:0] d_q;
+  logic        sel_en, wl_en, pre_n, wen, sae, busy;
+
+  menvig_seq seq (
+    .clk, .rst_n, .req, .we, .addr, .din,
+    .a_q, .d_q, .sel_en, .wl_en, .pre_n, .wen, .sae, .busy
+  );
+
+  assign ctrl = {hold, sae, wen, pre_n, wl_en, sel_en, d_q, a_q};
+
+  // clock, stopped low during retention windows
+  always begin
+    if (clock_on) begin
+      #(PERIOD_PS / 2) clk = ~clk;
+    end else begin
+      clk = 1'b0;
+      @(posedge clock_on);
+    end
+  end
+
+  logic [23:0] plan [STEPS];
+  logic [15:0] memory [16];
+  string       program_file, memory_file;
+  int          bit_errors = 0;
+  int          reads = 0;
+  int          writes = 0;
+
+  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk);
+    req  = 1'b1;
+    we   = write;
+    addr = address;
+    din  = data;
+    @(negedge clk);
+    req = 1'b0;
+
+    // sample q at the start of phase 7
+    repeat (6) @(posedge clk);
+    if (write) begin
+      memory[address] = data;
+      writes++;
+    end else begin
+      for (int b = 0; b < 16; b++)
+        if (q[b] !== memory[address][b]) bit_errors++;
+      reads++;
+    end
+    @(posedge clk);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("program:%s", program_file) || !$value$plusargs("memory:%s", memory_file)) begin
+      $display("menvig_drive: +program:FILE and +memory:FILE are required");
+      $finish;
+    end
+    for (int i = 0; i < STEPS; i++) plan[i] = '0;
+    $readmemh(program_file, plan);
+    $readmemh(memory_file, memory);
+
+    // reset with the clock running, then play the program
+    clock_on = 1'b1;
+    repeat (2) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+
+    for (int i = 0; i < STEPS && plan[i][23:20] != OP_END; i++) begin
+      case (plan[i][23:20])
+        OP_WRITE: access(1'b1, plan[i][19:16], plan[i][15:0]);
+        OP_READ:  access(1'b0, plan[i][19:16], plan[i][15:0]);
+        OP_HOLD: begin
+          // the hold length is given in units of 100 ns
+          @(negedge clk);
+          clock_on = 1'b0;
+          hold = 1'b1;
+          #(plan[i][15:0] * 100000);
+          hold = 1'b0;
+          clock_on = 1'b1;
+          repeat (2) @(posedge clk);
+        end
+        default: bit_errors = bit_errors + 16;
+      endcase
+    end
+
+    $display("\nreads = %0d", reads);
+    $display("writes = %0d", writes);
+    $display("bit_errors = %0d", bit_errors);
+
+    // ending this thread inside ngspice trips an assertion in the Icarus runtime
+    @(posedge done_never);
+  end
+
+endmodule
