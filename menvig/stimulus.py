@@ -10,6 +10,7 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 CRITICAL_ROW = ROWS - 1
+PLAN_STEPS = 256
 NEIGHBOUR_ROW = ROWS - 2
 WORD_MASK = (1 << COLUMNS) - 1
 
@@ -158,7 +159,12 @@ def write_all(outdir):
     memory = checkerboard_memory()
     (out / "checkerboard.mem").write_text("".join(f"{w:04x}\n" for w in memory))
     for name, program in PROGRAMS.items():
-        (out / f"{name}.hex").write_text("".join(s + "\n" for s in program()) + "000000\n")
+        # padded with end steps to the driver's 256-step plan, which $readmemh fills whole
+        steps = program()
+        if len(steps) >= PLAN_STEPS:
+            raise ValueError(f"{name}: {len(steps)} steps leave no end step in {PLAN_STEPS}")
+        steps += ["000000"] * (PLAN_STEPS - len(steps))
+        (out / f"{name}.hex").write_text("".join(s + "\n" for s in steps))
     (out / "harness.inc").write_text("\n".join(harness_lines()) + "\n")
 
     # read_access starts with every q opposite to the word it reads

@@ -1,0 +1,75 @@
+* Menvig read access of the far cell
+* One read of row 15 from retention. Every q starts opposite to the word read,
+* so column 15 (the far end of the word line, a stored 0) must fall and column
+* 14 (a stored 1) must rise. Access time runs from the access clock edge.
+
+.include spice/sram_row.sp
+.include spice/sram_array.sp
+.include spice/row_decoder.sp
+.include spice/column.sp
+.include spice/menvig_macro.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include build/benches/harness.inc
+.include build/benches/read_access.nodeset
+
+.model sequencer d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/read_access.hex" "+memory:$ROOT/build/benches/checkerboard.mem"]
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+.control
+set num_threads=1
+save vdd edge_mark q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.wl15 xm.xarr.xr15.src xm.xarr.xr15.src_far
+tran 5p 20n
+
+let supply = v(vdd)[0]
+let half = supply/2
+meas tran t_edge when v(edge_mark)=0.5 rise=1
+
+* a crossing that never comes leaves these at zero, before the edge
+let t_fall = 0
+let t_rise = 0
+meas tran t_fall when v(q15)=$&half fall=1
+meas tran t_rise when v(q14)=$&half rise=1
+meas tran q15_end find v(q15) at=19n
+meas tran q14_end find v(q14) at=19n
+
+* guard: both crossings after the edge, in their direction, and final levels at the rails
+let valid = 0
+if (t_fall gt t_edge) and (t_rise gt t_edge) and (q15_end lt 0.1*supply) and (q14_end gt 0.9*supply)
+  let valid = 1
+end
+if valid
+  let access_fall_ns = 1e9*(t_fall - t_edge)
+  let access_rise_ns = 1e9*(t_rise - t_edge)
+  let access_ns = max(access_fall_ns, access_rise_ns)
+  print access_fall_ns access_rise_ns access_ns
+else
+  echo "read_access: no valid crossing of q14 and q15"
+end
+
+* every output at its final level: row 15 holds 0x5555 (even columns 1)
+let q_errors = 0
+let c = 0
+let expect_high = 1
+while c < 16
+  meas tran q_end find v(q$&c) at=19n
+  if expect_high
+    let q_errors = q_errors + (q_end lt 0.9*supply)
+  else
+    let q_errors = q_errors + (q_end gt 0.1*supply)
+  end
+  let expect_high = 1 - expect_high
+  let c = c + 1
+end
+print q_errors
+
+* SRC of the read row as its far word line rises
+meas tran t_wl when v(xm.wl15)=$&half rise=1
+meas tran src_wl find v(xm.xarr.xr15.src_far) at=$&t_wl
+let src_at_wl_mv = 1000*src_wl
+print src_at_wl_mv
+.endc
+
+.end
