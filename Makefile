@@ -30,10 +30,23 @@ stimuli: build/benches/harness.inc
 build/benches/harness.inc: menvig/stimulus.py
 	$(PYTHON) -m menvig.stimulus build/benches
 
-# the macro's top level is typed out by its script; this keeps the two in step
-macro: spice/menvig_macro.py
-	$(PYTHON) spice/menvig_macro.py build/menvig_macro.sp
-	cmp build/menvig_macro.sp spice/menvig_macro.sp
+# the row, the array, the top level and the margin benches are typed out by
+# scripts; this keeps each in step
+macro: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py xschem/column_cells.py
+	@mkdir -p build/spice build/margin
+	$(PYTHON) benches/margin_benches.py build/margin
+	@mkdir -p build/cells
+	$(PYTHON) xschem/column_cells.py build/cells
+	for f in write_driver sense_amp out_latch; do \
+	  cmp build/cells/$$f.sch xschem/$$f.sch && cmp build/cells/$$f.sym xschem/$$f.sym || exit 1; \
+	done
+	cmp build/margin/hold_margin.sp benches/hold_margin.sp
+	cmp build/margin/read_margin.sp benches/read_margin.sp
+	$(PYTHON) spice/menvig_macro.py build/spice/menvig_macro.sp
+	$(PYTHON) spice/array_netlists.py build/spice
+	cmp build/spice/menvig_macro.sp spice/menvig_macro.sp
+	cmp build/spice/sram_row.sp spice/sram_row.sp
+	cmp build/spice/sram_array.sp spice/sram_array.sp
 
 checkerboard: netlists seq stimuli macro
 	signoff sim signoff/menvig.toml checkerboard --corner tt

@@ -1,7 +1,8 @@
 * Menvig checkerboard on the critical row and its neighbour
 * The array starts in retention holding a checkerboard. Rows 15 and 14 are
 * read, written inverse, read, held with the clock stopped and read again;
-* row 15 is written back and every other row is read as a load.
+* row 15 is then written back and read. Every other cell is a load whose
+* final state is compared with its start word.
 
 .include spice/sram_row.sp
 .include spice/sram_array.sp
@@ -10,7 +11,8 @@
 .include spice/menvig_macro.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/benches/harness.inc
-.include build/benches/checkerboard.nodeset
+.include build/benches/checkerboard.ic
+.include build/benches/checkerboard.check
 
 .model sequencer d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/checkerboard.hex" "+memory:$ROOT/build/benches/checkerboard.mem"]
@@ -20,8 +22,8 @@ vdrv vdrv 0 {vdd}
 
 .control
 set num_threads=1
-save vdd edge_mark hold_mark xm.xarr.xr15.src xm.xarr.xr14.src xm.pre_n_15 xm.wen_15
-tran 50p 100.4u 0 10n
+save vdd edge_mark hold_mark load_errors xm.xarr.xr15.src xm.xarr.xr14.src xm.pre_n_15 xm.wen_15
+tran 50p 100.4u 0 100n
 
 * SRC of the critical row at the retention operating point and at the end of the window
 meas tran t_window_end when v(hold_mark)=0.5 fall=1
@@ -32,6 +34,11 @@ let src_op_mv = 1000*src15_op
 let src_hold_end_mv = 1000*src15_end
 let src14_hold_end_mv = 1000*src14_end
 print src_op_mv src_hold_end_mv src14_hold_end_mv
+
+* load cells flipped by the end count as bit errors too
+meas tran load_end find v(load_errors) at=100.39u
+let bit_errors = load_end
+print bit_errors
 
 * write enable never high at a column while its precharge is on
 let half = v(vdd)[0]/2

@@ -9,7 +9,7 @@
 .include spice/menvig_macro.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/benches/harness.inc
-.include build/benches/full_array.nodeset
+.include build/benches/full_array.ic
 
 .model sequencer d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/full_array.hex" "+memory:$ROOT/build/benches/checkerboard.mem"]
@@ -20,7 +20,7 @@ vdrv vdrv 0 {vdd}
 .control
 set num_threads=1
 save vdd edge_mark hold_mark xm.xarr.xr15.src xm.xarr.xr14.src xm.pre_n_15 xm.wen_15
-tran 50p 100.6u 0 10n
+tran 50p 100.6u 0 100n
 
 * SRC of the critical row at the retention operating point and at the end of the window
 meas tran t_window_end when v(hold_mark)=0.5 fall=1

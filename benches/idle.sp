@@ -1,6 +1,8 @@
 * Menvig idle current with every row in retention
 * Operating point with the array holding a checkerboard and every control pin
 * at its idle level, then a second point with every select line held high.
+* Each point is the last of a sweep of `set` from 1 to 0 (see idle.force), so
+* values are read at index 4.
 
 .include spice/sram_row.sp
 .include spice/sram_array.sp
@@ -8,7 +10,7 @@
 .include spice/column.sp
 .include spice/menvig_macro.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include build/benches/idle.nodeset
+.include build/benches/idle.force
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -67,28 +69,25 @@ rforce15 xm.sl15 force {force_ohm}
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
-let idle = -i(vdd)
-let idle_ua = 1e6*idle
+dc vset 1 0 -0.25
+let supply = v(vdd)[4]
+let idle_ua = -1e6*i(vdd)[4]
 print idle_ua
 set idle_kept = "$&idle_ua"
 
 * SRC of every row at the idle point
 let src_min = supply
 let src_max = 0
-let r = 0
-while r < 16
-  let s = v(xm.xarr.xr$&r.src)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let s = v(xm.xarr.xr{$r}.src)[4]
   if s < src_min
     let src_min = s
   end
   if s > src_max
     let src_max = s
   end
-  let r = r + 1
 end
-let src_idle_mv = 1000*v(xm.xarr.xr15.src)
+let src_idle_mv = 1000*v(xm.xarr.xr15.src)[4]
 let src_idle_min_mv = 1000*src_min
 let src_idle_max_mv = 1000*src_max
 print src_idle_mv src_idle_min_mv src_idle_max_mv
@@ -101,35 +100,31 @@ print footer_off_ratio
 
 * storage nodes not at a rail: a 1 within 20 mV of VDD, a 0 within 20 mV of its SRC or VSS
 let unsettled_nodes = 0
-let r = 0
-while r < 16
-  let s = v(xm.xarr.xr$&r.src)
-  let c = 0
-  while c < 16
-    let q = v(xm.xarr.xr$&r.xc$&c.q)
-    let qb = v(xm.xarr.xr$&r.xc$&c.qb)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let s = v(xm.xarr.xr{$r}.src)[4]
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let q = v(xm.xarr.xr{$r}.xc{$c}.q)[4]
+    let qb = v(xm.xarr.xr{$r}.xc{$c}.qb)[4]
     let q_ok = (abs(q - supply) lt 0.02) or (abs(q - s) lt 0.02) or (abs(q) lt 0.02)
     let qb_ok = (abs(qb - supply) lt 0.02) or (abs(qb - s) lt 0.02) or (abs(qb) lt 0.02)
     let both = abs(q - qb) gt 0.5*supply
     let unsettled_nodes = unsettled_nodes + (1 - q_ok) + (1 - qb_ok) + (1 - both)
-    let c = c + 1
   end
-  let r = r + 1
 end
-let c = 0
-while c < 16
-  let q = v(q$&c)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let q = v(q{$c})[4]
+  let qb = v(xm.xcol{$c}.xlat.qb)[4]
   let q_ok = (abs(q - supply) lt 0.02) or (abs(q) lt 0.02)
-  let unsettled_nodes = unsettled_nodes + (1 - q_ok)
-  let c = c + 1
+  let both = abs(q - qb) gt 0.5*supply
+  let unsettled_nodes = unsettled_nodes + (1 - q_ok) + (1 - both)
 end
 print unsettled_nodes
 
 * every footer on
 alterparam force_ohm=1
 reset
-op
-let footers_on_ua = -1e6*i(vdd)
+dc vset 1 0 -0.25
+let footers_on_ua = -1e6*i(vdd)[4]
 let retention_ratio = $idle_kept/footers_on_ua
 print footers_on_ua retention_ratio
 .endc

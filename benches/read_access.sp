@@ -10,7 +10,7 @@
 .include spice/menvig_macro.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/benches/harness.inc
-.include build/benches/read_access.nodeset
+.include build/benches/read_access.ic
 
 .model sequencer d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/read_access.hex" "+memory:$ROOT/build/benches/checkerboard.mem"]
@@ -21,7 +21,7 @@ vdrv vdrv 0 {vdd}
 .control
 set num_threads=1
 save vdd edge_mark q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.wl15 xm.xarr.xr15.src xm.xarr.xr15.src_far
-tran 5p 20n
+tran 20p 20n
 
 let supply = v(vdd)[0]
 let half = supply/2
@@ -51,17 +51,15 @@ end
 
 * every output at its final level: row 15 holds 0x5555 (even columns 1)
 let q_errors = 0
-let c = 0
 let expect_high = 1
-while c < 16
-  meas tran q_end find v(q$&c) at=19n
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran q_end find v(q{$c}) at=19n
   if expect_high
     let q_errors = q_errors + (q_end lt 0.9*supply)
   else
     let q_errors = q_errors + (q_end gt 0.1*supply)
   end
   let expect_high = 1 - expect_high
-  let c = c + 1
 end
 print q_errors
 

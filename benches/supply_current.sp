@@ -9,7 +9,7 @@
 .include spice/menvig_macro.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/benches/harness.inc
-.include build/benches/supply_current.nodeset
+.include build/benches/supply_current.ic
 
 .model sequencer d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/supply_current.hex" "+memory:$ROOT/build/benches/checkerboard.mem"]
@@ -20,7 +20,7 @@ vdrv vdrv 0 {vdd}
 .control
 set num_threads=1
 save vdd edge_mark i(vdd) xm.wen_15 xm.pre_n_15
-tran 10p 175n
+tran 20p 175n
 
 * sixteen access periods from the first access edge
 meas tran t_first when v(edge_mark)=0.5 rise=1

@@ -21,12 +21,22 @@ def test_critical_row_driver_writes_both_values():
     assert writes[0] ^ writes[1] == 0xFFFF
 
 
-def test_every_row_is_read_after_the_hold():
+def test_every_row_is_checked_after_the_hold():
     steps = [decode(s) for s in stimulus.checkerboard_program()]
     hold = [i for i, (op, _, _) in enumerate(steps) if op == stimulus.OP_HOLD]
     assert len(hold) == 1
-    after = {row for op, row, _ in steps[hold[0]:] if op == stimulus.OP_READ}
-    assert after == set(range(16))
+    read_after = {row for op, row, _ in steps[hold[0]:] if op == stimulus.OP_READ}
+    assert read_after == {14, 15}
+    assert set(stimulus.checkerboard_loads()) | read_after == set(range(16))
+
+
+def test_load_check_direction():
+    lines = stimulus.load_check_lines({3: 0x0001})
+    text = " ".join(lines)
+    # column 0 stores a 1: an error when qb is above q; column 1 stores a 0
+    assert "u(v(xm.xarr.xr3.xc0.qb)-v(xm.xarr.xr3.xc0.q))" in text
+    assert "u(v(xm.xarr.xr3.xc1.q)-v(xm.xarr.xr3.xc1.qb))" in text
+    assert text.count("u(") == 16
 
 
 def test_supply_program_alternates():
@@ -37,8 +47,17 @@ def test_supply_program_alternates():
 
 
 def test_read_access_starts_opposite():
-    lines = stimulus.nodeset_lines(stimulus.checkerboard_memory(), 0x5555 ^ 0xFFFF)
-    latch = [line for line in lines if "v(q15)" in line or "v(q14)" in line]
+    nodes = stimulus.high_nodes(stimulus.checkerboard_memory(), 0x5555 ^ 0xFFFF)
     # q15 reads a 0 and starts high; q14 reads a 1 and starts low
-    assert "v(q15)={vdd}" in latch[1]
-    assert "v(q14)=0" in latch[0]
+    assert "q15" in nodes
+    assert "xm.xcol14.xlat.qb" in nodes
+    assert "q14" not in nodes and "xm.xcol15.xlat.qb" not in nodes
+
+
+def test_one_high_node_per_cell():
+    nodes = stimulus.high_nodes(stimulus.checkerboard_memory(), 0)
+    assert len(nodes) == 256 + 16
+    # row 15 holds 0x5555: column 0 stores a 1 on q, column 1 a 0
+    assert "xm.xarr.xr15.xc0.q" in nodes
+    assert "xm.xarr.xr15.xc1.qb" in nodes
+    assert "xm.xarr.xr15.xc0.qb" not in nodes

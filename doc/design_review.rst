@@ -1,0 +1,132 @@
+Menvig design review
+====================
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only
+the requirements and the plan. Each finding below has a failing case that can
+be shown, a severity, the fix taken into the design, and the bench, figure or
+run of this project that covers it. A second reading of the plan added cases
+S1 and S2. Where nothing covers a finding yet, the row says so.
+
+Severity: *high* breaks a limit or the function, *medium* hides a failure from
+the benches, *low* costs margin or time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write driver with D and WEN only can pull just one bitline low, so
+       it never writes a 0.
+     - high
+     - ``write_driver`` has its own inverter for D_N and NMOS stacks
+       (WEN, D_N) on BL and (WEN, D) on BLB.
+     - ``checkerboard`` writes the inverse word into rows 15 and 14, so every
+       column driver writes both a 0 and a 1 into the critical row, and
+       ``bit_errors`` counts every read bit. ``column`` writes and reads both
+       values on one column.
+   * - R2
+     - The plan's first access device (0.15 x 0.13 um) has a sigma VT of
+       about 28 mV, and the lowest of 30 samples lies about 2.3 sigma of the
+       margin below its mean.
+     - high
+     - Access gate area of at least 0.038 um2, about 180 mV nominal margin
+       at the worst corner, and a 30-sample pilot before drawing.
+     - ``hold_margin`` and ``read_margin`` with 30 fixed seeds at every
+       corner in CI. The pilot and its lowest figures are in the design
+       notes.
+   * - R3
+     - After SL falls, SRC floats up over microseconds hot and milliseconds
+       cold, so a 100 ns pause tests retention at a few millivolts only.
+     - high
+     - Transient benches start from a retention operating point and hold the
+       rows through a 100 us window with the clock stopped.
+     - ``checkerboard`` and ``full_array`` print ``src_op_mv`` and
+       ``src_hold_end_mv`` side by side, and read both rows after the window.
+   * - R4
+     - A wide footer of minimum length leaks as much as its row, so SRC stays
+       near VSS and the clamp sets nothing.
+     - high
+     - Footer sized for off current against on conductance, and held to
+       20% of the row's leakage at the idle SRC level.
+     - ``idle`` prints ``src_idle_mv`` (with the lowest and highest row) and
+       ``footer_off_ratio`` at every corner. Project rows hold the ratio at
+       0.2 and the level between 150 and 350 mV.
+   * - R5
+     - A failed operating point becomes a transient one and can leave a latch
+       or a cell at mid-rail, which both spoils the idle current and hides a
+       lost bit.
+     - medium
+     - ``.nodeset`` on every cell and output latch.
+     - ``idle`` prints ``unsettled_nodes`` (a 1 within 20 mV of VDD, a 0
+       within 20 mV of its SRC or VSS), held at zero by a project row.
+   * - R6
+     - If ``q`` already holds the value read, or starts at mid-rail, the
+       access measure times an old crossing or none.
+     - medium
+     - ``q`` starts opposite to the word read, each crossing is timed in its
+       known direction and every output's final level is checked.
+     - ``read_access`` times column 15 falling and column 14 rising, and
+       prints ``q_errors``, held at zero by a project row.
+   * - R7
+     - ``d_q``, ``wen`` and ``pre_n`` changed on one edge, so a write driver
+       could fight the precharge.
+     - medium
+     - ``wen`` rises at phase 1 and ``pre_n`` returns at phase 5, a phase
+       after ``wen`` falls.
+     - ``checkerboard`` and ``supply_current`` print
+       ``wen_pre_overlap_points`` at the last column; a project row holds it
+       at zero. The sequencer's own bench is not built yet (pending).
+   * - R8
+     - The first idle budget was off by more than ten times, and ignored the
+       periphery that sets the footers-on ratio.
+     - medium
+     - Budget rewritten from kit figures, with long-channel cell pull-ups and
+       stacked or long driver PMOS.
+     - ``idle`` prints ``idle_ua`` and ``retention_ratio`` at every corner.
+       The split by block for the datasheet is not made yet.
+   * - R9
+     - The footer was sized for half a row's read current, so SRC rose past
+       what the read margin allows.
+     - high
+     - Footer budget of 2.5 mA with SRC at most 80 mV, a longer access
+       device, and about 200 fF of SL load in the driver's sizing.
+     - ``read_margin`` solves SRC under the full row's read current;
+       ``read_access`` prints ``src_at_wl_mv``; ``footer`` prints
+       ``src_read_mv`` and ``src_far_mv``.
+   * - R10
+     - The launch leg was shorter than the flip-flop's clock-to-output,
+       ``a_q`` and ``d_q`` had no reset, the SRC kick at SL fall was not
+       tolerated, CI ran near 145 CPU-minutes, and no configuration ran DRC
+       and LVS on the drawn array.
+     - low
+     - Bridge delay from the kit's slow Liberty, every register reset,
+       benches that start from retention, and short transients.
+     - The harness takes its delays from ``sg13g2_dfrbp_1`` at
+       1.08 V 125 C. Every register of ``menvig_seq`` has a reset, but the
+       reset test in Icarus is not built yet (pending). The CPU time of each
+       bench at tt is in the README. The drawn array and its analog
+       configuration are not built yet (pending).
+   * - S1
+     - The hold margin took SRC at a nominal level. The clamp works below
+       threshold, so a 2.3 sigma clamp raises SRC by about 64 mV and costs
+       25 to 30 mV of hold margin at 1.08 V.
+     - high
+     - Each sample draws mismatch for the whole row (clamp, footer and 16
+       cells), solves its retention point and takes every cell's butterfly
+       at that SRC.
+     - ``hold_margin``, 30 samples at every corner.
+   * - S2
+     - With capacitance-only wires every cell sees the footer's drain level,
+       while a 40 um SRC line of 0.2 um adds about 18 mV at the far cell
+       under a full row's read.
+     - high
+     - The row carries estimated SRC and VSS return resistance from kit sheet
+       and via values, and the margin is taken at every cell of the row.
+     - ``read_margin`` and ``footer`` (``src_far_mv``). Once the array is
+       drawn its extraction must keep these resistors (pending with the
+       drawn array).

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {long pull-ups: one NAND2 a group is low in idle} 60 -160 0 0 0.25 0.25 {}
+T {2x width for the series pair} 60 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.25u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=A}
+C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -30 0 1 {name=l4 lab=Y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M2 l=0.25u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -60 0 0 {name=l5 lab=B}
+C {lab_pin.sym} 220 -90 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 220 -60 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 60 0 0 {name=l9 lab=B}
+C {lab_pin.sym} 20 30 0 1 {name=l10 lab=Y}
+C {lab_pin.sym} 20 60 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 90 0 1 {name=l12 lab=mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M4 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 180 0 0 {name=l13 lab=A}
+C {lab_pin.sym} 20 150 0 1 {name=l14 lab=mid}
+C {lab_pin.sym} 20 180 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 210 0 1 {name=l16 lab=VSS}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=A}
+C {ipin.sym} -400 -270 0 0 {name=p2 lab=B}
+C {opin.sym} -400 -240 0 0 {name=p3 lab=Y}
+C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDD}
+C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}

@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 60 -20 80 -20 {}
+L 4 -20 -60 -20 -40 {}
+L 4 -20 40 -20 60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=S_N dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=R_N dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=Q dir=out}
+B 5 -22.5 -62.5 -17.5 -57.5 {name=VDD dir=inout}
+B 5 -22.5 57.5 -17.5 62.5 {name=VSS dir=inout}
+T {S_N} -56 -26 0 0 0.2 0.2 {}
+T {R_N} -56 -6 0 0 0.2 0.2 {}
+T {Q} 56 -26 0 1 0.2 0.2 {}
+T {VDD} -28 -36 0 0 0.2 0.2 {}
+T {VSS} -28 24 0 0 0.2 0.2 {}
+T {@symname} -60 -80 0 0 0.2 0.2 {}
+T {@name} -60 65 0 0 0.2 0.2 {}
+T {Typed out by xschem/column_cells.py} -60 85 0 0 0.1 0.1 {}

@@ -1,0 +1,27 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 -60 40 60 40 {}
+L 4 -60 -40 -60 40 {}
+L 4 60 -40 60 40 {}
+L 4 -40 -40 -40 -60 {}
+L 4 40 -40 40 -60 {}
+L 4 -80 0 -60 0 {}
+L 4 0 40 0 60 {}
+B 5 -42.5 -62.5 -37.5 -57.5 {name=BL dir=inout}
+B 5 37.5 -62.5 42.5 -57.5 {name=BLB dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=PRE_N dir=in}
+B 5 -2.5 57.5 2.5 62.5 {name=VDD dir=inout}
+T {BL} -48 -36 0 0 0.2 0.2 {}
+T {BLB} 24 -36 0 0 0.2 0.2 {}
+T {PRE_N} -56 -6 0 0 0.2 0.2 {}
+T {VDD} -10 24 0 0 0.2 0.2 {}
+T {@symname} -60 -80 0 0 0.2 0.2 {}
+T {@name} -60 45 0 0 0.2 0.2 {}
