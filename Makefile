@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists seq stimuli macro checkerboard test pytest signoff clean
+.PHONY: all netlists seq stimuli generated checkerboard test pytest signoff clean
 
 all: netlists seq stimuli checkerboard
 
@@ -30,16 +30,21 @@ stimuli: build/benches/harness.inc
 build/benches/harness.inc: menvig/stimulus.py
 	$(PYTHON) -m menvig.stimulus build/benches
 
-# the row, the array, the top level and the margin benches are typed out by
-# scripts; this keeps each in step
-macro: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py xschem/column_cells.py
+# regular netlists, schematics and benches are typed out by scripts; this
+# keeps each in step with its script
+generated: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py xschem/column_cells.py \
+  xschem/logic_cells.py spice/row_decoder.py
 	@mkdir -p build/spice build/margin
 	$(PYTHON) benches/margin_benches.py build/margin
 	@mkdir -p build/cells
 	$(PYTHON) xschem/column_cells.py build/cells
-	for f in write_driver sense_amp out_latch; do \
+	$(PYTHON) xschem/logic_cells.py build/cells
+	for f in write_driver sense_amp out_latch nand2 nand3 sl_driver wl_driver; do \
 	  cmp build/cells/$$f.sch xschem/$$f.sch && cmp build/cells/$$f.sym xschem/$$f.sym || exit 1; \
 	done
+	cmp build/cells/inv.sch xschem/inv.sch
+	$(PYTHON) spice/row_decoder.py build/spice/row_decoder.sp
+	cmp build/spice/row_decoder.sp spice/row_decoder.sp
 	cmp build/margin/hold_margin.sp benches/hold_margin.sp
 	cmp build/margin/read_margin.sp benches/read_margin.sp
 	$(PYTHON) spice/menvig_macro.py build/spice/menvig_macro.sp
@@ -48,13 +53,13 @@ macro: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py x
 	cmp build/spice/sram_row.sp spice/sram_row.sp
 	cmp build/spice/sram_array.sp spice/sram_array.sp
 
-checkerboard: netlists seq stimuli macro
+checkerboard: netlists seq stimuli generated
 	signoff sim signoff/menvig.toml checkerboard --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists seq stimuli macro
+signoff: netlists seq stimuli generated
 	@set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config; \

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/logic_cells.py; edit that script, not this file} -400 -380 0 0 0.2 0.2 {}
 T {long pull-ups: one NAND2 a group is low in idle} 60 -160 0 0 0.25 0.25 {}
 T {2x width for the series pair} 60 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.25u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
