@@ -21,7 +21,7 @@ vdrv vdrv 0 {vdd}
 .control
 set num_threads=1
 save vdd edge_mark q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.wl15 xm.xarr.xr15.src xm.xarr.xr15.src_far
-tran 20p 20n
+tran 20p 20n 0 0.2n
 
 let supply = v(vdd)[0]
 let half = supply/2

@@ -20,7 +20,7 @@ vdrv vdrv 0 {vdd}
 .control
 set num_threads=1
 save vdd edge_mark i(vdd) xm.wen_15 xm.pre_n_15
-tran 20p 175n
+tran 20p 175n 0 0.2n
 
 * sixteen access periods from the first access edge
 meas tran t_first when v(edge_mark)=0.5 rise=1

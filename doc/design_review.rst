@@ -61,7 +61,10 @@ the benches, *low* costs margin or time.
        or a cell at mid-rail, which both spoils the idle current and hides a
        lost bit.
      - medium
-     - ``.nodeset`` on every cell and output latch.
+     - Every cell and output latch is set at the start. ngspice drops
+       ``.nodeset`` once the macro's point needs gmin stepping, so the
+       transients hold each high node by ``.ic`` through the initial point,
+       and the idle point is reached by sweeping a holding current to zero.
      - ``idle`` prints ``unsettled_nodes`` (a 1 within 20 mV of VDD, a 0
        within 20 mV of its SRC or VSS), held at zero by a project row.
    * - R6
@@ -93,8 +96,9 @@ the benches, *low* costs margin or time.
      - The footer was sized for half a row's read current, so SRC rose past
        what the read margin allows.
      - high
-     - Footer budget of 2.5 mA with SRC at most 80 mV, a longer access
-       device, and about 200 fF of SL load in the driver's sizing.
+     - Footer budget of 2.5 mA with SRC at most 80 mV and a longer access
+       device (0.15 x 1.5 um). The SL driver is sized for its real load of
+       about 13 fF, since the plan's 200 fF proved far too high.
      - ``read_margin`` solves SRC under the full row's read current;
        ``read_access`` prints ``src_at_wl_mv``; ``footer`` prints
        ``src_read_mv`` and ``src_far_mv``.
