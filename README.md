@@ -47,7 +47,7 @@ it.
 | Figure | Limit | Value | Worst at | Run |
 |---|---|---|---|---|
 | Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | A |
-| Full array bit errors | 0 | FULL_ARRAY_VALUE | tt | B |
+| Full array bit errors | 0 | 0 | tt | B |
 | Read access, access edge to latched data | at most 5 ns | 4.12 ns | ss_cold, 1.08 V, 125 C | C |
 | Read access, stretch | at most 3.5 ns | 4.12 ns, missed | ss_cold, 1.08 V, 125 C | C |
 | Idle current, rows in retention | at most 8 uA | 1.49 uA | ff_hot | C |
@@ -59,9 +59,10 @@ it.
 
 The stretch ratio is met at the corners that set the leakage (0.24 at ff_hot
 and 0.21 at fs, both 125 C) and missed at ss_cold and sf at 125 C (0.32 and
-0.43), where the periphery's share of a small total is larger. The source line of the read row
-sits at 9 to 18 mV as its far word line rises (`src_at_wl_mv`), and its idle
-level lies between 185 and 289 mV at every corner.
+0.43), where the periphery's share of a small total is larger. The source
+line of the read row sits at 9 to 18 mV as its far word line rises
+(`src_at_wl_mv`), and its idle level lies between 185 and 289 mV at every
+corner.
 
 | Run | Command |
 |---|---|
@@ -114,12 +115,12 @@ the 30 minutes it aims at, and the full array sets its length.
 | Bench | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|
 | checkerboard | 10 | 7.7 min (mean of the 10 corner runs) | run A |
-| full_array | 1 | FULL_ARRAY_TIME | run B |
+| full_array | 1 | 35.7 min | run B |
 | read_access | 10, and 10 more under the planted fault | 59 s | one run at tt, 125 C |
 | idle | 10 | 39 s | `signoff sim signoff/menvig.toml idle --corner tt` |
 | supply_current | 1 | 11.4 min | run E |
-| hold_margin | 300 | 0.5 s | `signoff sim signoff/menvig.toml hold_margin --corner tt` (60 samples in 28.6 s) |
-| read_margin | 300 | 0.5 s | `signoff sim signoff/menvig.toml read_margin --corner tt` (60 samples in 27.9 s) |
+| hold_margin | 300 | 1.4 s | one nominal run at tt |
+| read_margin | 300 | 1.9 s | one nominal run at tt |
 | decoder | 5 | 71 s | `signoff sim signoff/menvig.toml decoder --corner tt` |
 | column | 5 | 20 s | `signoff sim signoff/menvig.toml column --corner tt` |
 | footer | 10 | 1 s | `signoff sim signoff/menvig.toml footer --corner tt` |
