@@ -83,6 +83,21 @@ whole initial operating point. Pinning the low node as well would drag the
 row's SRC to VSS through the on pull-down, so the low node is left to settle
 at SRC as it does in retention.
 
+Retention window at -40 C
+-------------------------
+
+When SL falls after an access, the gate overlap of the footer kicks SRC below
+VSS, and SRC then floats back up at the rate the row's leakage allows. At
+125 C it is back at the clamp level well inside the 100 us window (199 mV at
+both ends of the window at tt). At -40 C it is not: at the end of the window
+the critical row's SRC stands at 188 mV at tt against 246 mV at the operating
+point, at 93 mV at sf against 269 mV, and at 33 mV at ss_cold against 289 mV
+(run A of the README). The cold checkerboard therefore reads the retained
+rows after the window with SRC below its idle level, and the clamp level
+itself is covered by the reads that start from the retention operating point.
+The plan expects milliseconds to settle cold, and a window that long would
+cost the transient far more than it has.
+
 Transient benches over their CPU budget
 ---------------------------------------
 

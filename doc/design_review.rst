@@ -47,6 +47,9 @@ the benches, *low* costs margin or time.
        rows through a 100 us window with the clock stopped.
      - ``checkerboard`` and ``full_array`` print ``src_op_mv`` and
        ``src_hold_end_mv`` side by side, and read both rows after the window.
+       At -40 C SRC is still far below its idle level at the window's end
+       (33 mV against 289 mV at ss_cold), so the clamp level is covered by
+       the reads from the operating point, not by the window.
    * - R4
      - A wide footer of minimum length leaks as much as its row, so SRC stays
        near VSS and the clamp sets nothing.

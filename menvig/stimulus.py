@@ -16,9 +16,9 @@ WORD_MASK = (1 << COLUMNS) - 1
 
 OP_WRITE, OP_READ, OP_HOLD = 1, 2, 3
 
-# Clock-stopped retention window, in units of 100 ns. SRC takes microseconds
-# to settle at 125 C and up to about 100 us at -40 C, so every corner holds for
-# the cold figure.
+# Clock-stopped retention window, in units of 100 ns. SRC settles within
+# microseconds at 125 C but takes milliseconds at -40 C, so every corner holds
+# for the 100 us that the cold transient can afford.
 HOLD_UNITS = 1000
 
 # Slow Liberty of the kit, sg13g2_stdcell_slow_1p08V_125C.lib, cell

@@ -48,8 +48,8 @@ it.
 |---|---|---|---|---|
 | Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | A |
 | Full array bit errors | 0 | 0 | tt | B |
-| Read access, access edge to latched data | at most 5 ns | 4.12 ns | ss_cold, 1.08 V, 125 C | C |
-| Read access, stretch | at most 3.5 ns | 4.12 ns, missed | ss_cold, 1.08 V, 125 C | C |
+| Read access, access edge to latched data | at most 5 ns | 4.11 ns | ss_cold, 1.08 V, 125 C | F |
+| Read access, stretch | at most 3.5 ns | 4.11 ns, missed | ss_cold, 1.08 V, 125 C | F |
 | Idle current, rows in retention | at most 8 uA | 1.49 uA | ff_hot | C |
 | Idle over footers held on, stretch | at most 0.30 | 0.43, missed | sf, 1.08 V, 125 C | C |
 | Hold margin, lowest of 30 samples | at least 100 mV | 252.2 mV | ff_hot, 1.08 V, 125 C | D |
@@ -61,8 +61,8 @@ The stretch ratio is met at the corners that set the leakage (0.24 at ff_hot
 and 0.21 at fs, both 125 C) and missed at ss_cold and sf at 125 C (0.32 and
 0.43), where the periphery's share of a small total is larger. The source
 line of the read row sits at 9 to 18 mV as its far word line rises
-(`src_at_wl_mv`), and its idle level lies between 185 and 289 mV at every
-corner.
+(`src_at_wl_mv`, run F), and its idle level lies between 185 and 289 mV at
+every corner (run C).
 
 | Run | Command |
 |---|---|
@@ -71,6 +71,7 @@ corner.
 | C | `signoff sim signoff/menvig.toml idle read_access --corner tt,ss_cold,ff_hot,sf,fs -j 5` |
 | D | `signoff sim signoff/menvig.toml hold_margin read_margin decoder column footer --corner tt,ss_cold,ff_hot,sf,fs -j 7` |
 | E | `signoff sim signoff/menvig.toml supply_current --corner tt` |
+| F | `make test` on a clean clone, the CI pass (`signoff run signoff/menvig.toml`, verdict SIGNOFF OPEN, every failure pending) |
 
 What is not built yet (the model, the sequencer's own bench and flow, the
 drawn array, the datasheet and three of the planted faults) is listed in
@@ -110,7 +111,8 @@ Each bench at tt, one ngspice thread a run. The transient benches run the
 whole macro with the sequencer under d_cosim, and each access costs about
 50 CPU-seconds, so the checkerboard and the full array stay well above the
 plan's five minutes a transient. A full CI pass therefore takes longer than
-the 30 minutes it aims at, and the full array sets its length.
+the 30 minutes it aims at, and the full array sets its length: in run F the
+spec check took 45 minutes on 8 cores and the planted fault 2 minutes more.
 
 | Bench | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|
