@@ -89,6 +89,17 @@ PIN_NOTE = """* Every node of the source line is pinned at its solved level befo
 * the row by hierarchical node name, so each device keeps its own mismatch draw.
 """
 
+def row_deck(bitline_comment):
+    """The row, its bitlines, pins and forcing, up to the control block."""
+    return f"""{bitlines(bitline_comment)}
+{ROW}
+{PIN_NOTE}{forcing()}
+{nodesets()}
+.control
+set num_threads=1
+"""
+
+
 hold = f"""* hold_margin: butterfly of every cell of a row in retention, at the row's own source level
 * Typed out by benches/margin_benches.py; edit that script, not this file.
 
@@ -105,13 +116,7 @@ rwl wl_drv wl 300
 vpre pre_drv 0 0
 rpre pre_drv pre_n 300
 
-{bitlines("* precharge and 40 um bitlines")}
-{ROW}
-{PIN_NOTE}{forcing()}
-{nodesets()}
-.control
-set num_threads=1
-
+{row_deck("* precharge and 40 um bitlines")}
 * retention point of the whole row
 op
 {SETTLE}let src_mv = 1000 * v(xrow.src)
@@ -151,13 +156,7 @@ rwl wl_drv wl 300
 vpre pre_drv 0 0
 rpre pre_drv pre_n 300
 
-{bitlines("* precharge and 40 um bitlines, the row read sits farthest")}
-{ROW}
-{PIN_NOTE}{forcing()}
-{nodesets()}
-.control
-set num_threads=1
-
+{row_deck("* precharge and 40 um bitlines, the row read sits farthest")}
 * full row read
 op
 {SETTLE}let src_mv = 1000 * v(xrow.src)
