@@ -35,10 +35,11 @@ let src_hold_end_mv = 1000*src15_end
 let src14_hold_end_mv = 1000*src14_end
 print src_op_mv src_hold_end_mv src14_hold_end_mv
 
-* load cells flipped by the end count as bit errors too
+* load cells flipped by the end, kept apart from the sequencer's own count
+* so that a sequencer that never reports can't pass on this figure alone
 meas tran load_end find v(load_errors) at=100.39u
-let bit_errors = load_end
-print bit_errors
+let load_bit_errors = load_end
+print load_bit_errors
 
 * write enable never high at a column while its precharge is on
 let half = v(vdd)[0]/2

@@ -20,7 +20,7 @@ vdrv vdrv 0 {vdd}
 
 .control
 set num_threads=1
-save vdd edge_mark q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.wl15 xm.xarr.xr15.src xm.xarr.xr15.src_far
+save vdd edge_mark q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.xarr.xr15.wl15 xm.xarr.xr15.src_far xm.sae_15 xm.bl14 xm.blb14 xm.bl15 xm.blb15
 tran 20p 20n 0 0.2n
 
 let supply = v(vdd)[0]
@@ -64,10 +64,25 @@ end
 print q_errors
 
 * SRC of the read row as its far word line rises
-meas tran t_wl when v(xm.wl15)=$&half rise=1
+meas tran t_wl when v(xm.xarr.xr15.wl15)=$&half rise=1
 meas tran src_wl find v(xm.xarr.xr15.src_far) at=$&t_wl
 let src_at_wl_mv = 1000*src_wl
 print src_at_wl_mv
+
+* bitline split as SAE reaches the last two columns; column 15 reads a 0
+* (BL falls), column 14 a 1 (BLB falls)
+let t_sae = 0
+meas tran t_sae when v(xm.sae_15)=$&half rise=1
+if t_sae gt t_edge
+  meas tran bl15_sae find v(xm.bl15) at=$&t_sae
+  meas tran blb15_sae find v(xm.blb15) at=$&t_sae
+  meas tran bl14_sae find v(xm.bl14) at=$&t_sae
+  meas tran blb14_sae find v(xm.blb14) at=$&t_sae
+  let split_at_sae_mv = 1000*min(blb15_sae - bl15_sae, bl14_sae - blb14_sae)
+  print split_at_sae_mv
+else
+  echo "read_access: no SAE edge after the access edge"
+end
 .endc
 
 .end

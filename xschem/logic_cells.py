@@ -90,7 +90,7 @@ def main(folder):
     drivers = (
         ("sl_driver", ("0.8u", "0.35u", "long pull-up: off in idle, 13 fF load"),
          ("0.3u", "0.13u", "holds SL low")),
-        ("wl_driver", ("1.4u", "0.35u", "long pull-up: off in idle, 42 fF word line, sized at fs"),
+        ("wl_driver", ("2.8u", "0.35u", "long pull-up: off in idle, 42 fF word line, wide for the split at SAE"),
          ("0.6u", "0.13u", "word line fall")),
         ("inv", ("0.6u", "0.25u", "long pull-up: low idle leakage"),
          ("0.15u", "0.13u", "minimum width")),

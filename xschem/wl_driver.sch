@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/logic_cells.py; edit that script, not this file} -400 -380 0 0 0.2 0.2 {}
-T {long pull-up: off in idle, 42 fF word line, sized at fs} 60 -130 0 0 0.25 0.25 {}
+T {long pull-up: off in idle, 42 fF word line, wide for the split at SAE} 60 -130 0 0 0.25 0.25 {}
 T {word line fall} 60 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.35u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=A}
 C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=VDD}
