@@ -44,7 +44,8 @@ VGS = 0 and VDS = 0.25 V:
      - 0.105
 
 A 0.4 to 0.5 um footer is 18 to 30 times worse per unit of on conductance, so
-the footer stays at 0.13 um, split in four fingers.
+the footer stays at 0.13 um, split in four fingers. These device figures come
+from a characterisation deck that is not part of the project.
 
 Footer off current over 20% of the row at 125 C
 -----------------------------------------------
@@ -124,16 +125,33 @@ small NAND3 drove a large driver gate. A cut with switched driver supplies
 leaked less, but the specification keeps every block other than the array
 plain, so the drivers went back on VDD and were sized for their real loads.
 The plan's 200 fF on SL proved far too high: the 3 um footer gate and 40 um of
-wire come to about 13 fF. Each driver now has one long PMOS (0.35 um), which
-gives a better ratio of on current at ss_cold to off current at ff_hot than a
-stack of two short ones. The word-line driver was first sized at ss_cold, and
-fs then gave 0.79 ns, since at fs the PMOS is slow while the NAND3 is fast. A
-1.4 um PMOS brought it to 0.65 ns.
+wire come to about 13 fF. Each driver has one long PMOS (0.35 um), which gives
+a better ratio of on current at ss_cold to off current at ff_hot than a stack
+of two short ones. The word-line driver was first sized at ss_cold, and fs
+then gave 0.79 ns, since at fs the PMOS is slow while the NAND3 is fast.
 
-The ``decoder`` bench gives a worst word-line rise of 0.65 ns (fs) against the
-0.8 ns budget, and SRC below 50 mV 0.97 ns after SEL_EN at ss_cold. That misses
-the plan's 0.6 ns aim but still lands inside phase 0, before WL_EN. Idle
-current of the decoder is 142 nA at ff_hot against a budget of 100 nA.
+SRC falls below 50 mV 0.97 ns after SEL_EN at ss_cold in the ``decoder``
+bench. That misses the plan's 0.6 ns aim but still lands inside phase 0,
+before WL_EN.
+
+Bitline split at SAE in the macro
+---------------------------------
+
+The ``column`` bench drives its word line straight from a kit buffer at the
+phase edge, with the cell's source on VSS, and its split at SAE (at least
+664 mV) says little about the macro. In the macro the word line reaches the
+far cell about 1.4 ns after the phase-1 edge, against 0.8 ns in the plan's
+budget, because the bridge, the pin buffers and the decoder come first, and
+the long-channel driver then rises slowly. ``read_access`` now prints the
+split at the last two columns as SAE reaches them. With a 1.4 um driver PMOS
+it was 64 mV at ss_cold, 1.08 V, 125 C (130 mV at -40 C), which is under the
+plan's 150 mV and only four to five sigma of the sense amplifier's offset.
+Doubling the driver PMOS to 2.8 um raised it to 104 mV (183 mV at -40 C); a
+4.2 um PMOS gave only 110 mV, since the word line is then no longer the limit.
+The wider driver costs about 36 nA of idle current at ff_hot (decoder 178 nA
+against 142 nA) and brings the worst word-line rise to 0.52 ns. The split is
+now above five sigma of the offset but still short of 150 mV hot; it is on
+the list of open items until the offset bench holds it.
 
 Sense amplifier offset and latch loads
 --------------------------------------

@@ -46,32 +46,34 @@ it.
 
 | Figure | Limit | Value | Worst at | Run |
 |---|---|---|---|---|
-| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | A |
-| Full array bit errors | 0 | 0 | tt | B |
-| Read access, access edge to latched data | at most 5 ns | 4.11 ns | ss_cold, 1.08 V, 125 C | F |
-| Read access, stretch | at most 3.5 ns | 4.11 ns, missed | ss_cold, 1.08 V, 125 C | F |
-| Idle current, rows in retention | at most 8 uA | 1.49 uA | ff_hot | C |
-| Idle over footers held on, stretch | at most 0.30 | 0.43, missed | sf, 1.08 V, 125 C | C |
+| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | F |
+| Full array bit errors | 0 | 0 | tt | F |
+| Read access, access edge to latched data | at most 5 ns | 4.08 ns | ss_cold, 1.08 V, 125 C | C |
+| Read access, stretch | at most 3.5 ns | 4.08 ns, missed | ss_cold, 1.08 V, 125 C | C |
+| Idle current, rows in retention | at most 8 uA | 1.53 uA | ff_hot | G |
+| Idle over footers held on, stretch | at most 0.30 | 0.45, missed | sf, 1.08 V, 125 C | G |
 | Hold margin, lowest of 30 samples | at least 100 mV | 252.2 mV | ff_hot, 1.08 V, 125 C | D |
 | Read margin, lowest of 30 samples | at least 100 mV | 233.4 mV | fs, 1.08 V, 125 C | D |
-| Supply current at 100 MHz, reads and writes | at most 400 uA | 114.7 uA | tt | E |
+| Supply current at 100 MHz, reads and writes | at most 400 uA | 117.0 uA | tt | E |
 | Model idle current against transistors | within 25% | not built | | |
 
 The stretch ratio is met at the corners that set the leakage (0.24 at ff_hot
-and 0.21 at fs, both 125 C) and missed at ss_cold and sf at 125 C (0.32 and
-0.43), where the periphery's share of a small total is larger. The source
-line of the read row sits at 9 to 18 mV as its far word line rises
-(`src_at_wl_mv`, run F), and its idle level lies between 185 and 289 mV at
-every corner (run C).
+and 0.22 at fs, both 125 C) and missed at ss_cold and sf at 125 C (0.35 and
+0.45), where the periphery's share of a small total is larger. The source
+line of the read row sits at 12 to 22 mV as its far word line rises
+(`src_at_wl_mv`), the bitline split as SAE reaches the columns is at least
+104 mV (`split_at_sae_mv`, ss_cold, 125 C), both from run C, and the idle
+level of SRC lies between 185 and 289 mV at every corner (run G).
 
 | Run | Command |
 |---|---|
-| A | `signoff sim signoff/menvig.toml checkerboard --corner tt,ss_cold,ff_hot,sf,fs -j 5` |
-| B | `signoff sim signoff/menvig.toml full_array --corner tt` |
-| C | `signoff sim signoff/menvig.toml idle read_access --corner tt,ss_cold,ff_hot,sf,fs -j 5` |
-| D | `signoff sim signoff/menvig.toml hold_margin read_margin decoder column footer --corner tt,ss_cold,ff_hot,sf,fs -j 7` |
+| A | `signoff sim signoff/menvig.toml checkerboard --corner tt,ss_cold,ff_hot,sf,fs -j 5`, before the word-line driver was widened; CPU time only |
+| B | `signoff sim signoff/menvig.toml full_array --corner tt`, before the word-line driver was widened; CPU time only |
+| C | `signoff sim signoff/menvig.toml read_access --corner tt,ss_cold,ff_hot,sf,fs -j 5` |
+| D | `signoff sim signoff/menvig.toml hold_margin read_margin decoder column footer --corner tt,ss_cold,ff_hot,sf,fs -j 7` (hold and read margin only; the cell and row have not changed since) |
 | E | `signoff sim signoff/menvig.toml supply_current --corner tt` |
 | F | `make test` on a clean clone, the CI pass (`signoff run signoff/menvig.toml`, verdict SIGNOFF OPEN, every failure pending) |
+| G | `signoff sim signoff/menvig.toml decoder idle --corner tt,ss_cold,ff_hot,sf,fs -j 6` |
 
 What is not built yet (the model, the sequencer's own bench and flow, the
 drawn array, the datasheet and three of the planted faults) is listed in
@@ -111,8 +113,9 @@ Each bench at tt, one ngspice thread a run. The transient benches run the
 whole macro with the sequencer under d_cosim, and each access costs about
 50 CPU-seconds, so the checkerboard and the full array stay well above the
 plan's five minutes a transient. A full CI pass therefore takes longer than
-the 30 minutes it aims at, and the full array sets its length: in run F the
-spec check took 45 minutes on 8 cores and the planted fault 2 minutes more.
+the 30 minutes it aims at, and the full array sets its length: in a CI pass
+before the word-line driver was widened, the spec check took 45 minutes on
+8 cores and the planted fault 2 minutes more.
 
 | Bench | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|
@@ -120,7 +123,7 @@ spec check took 45 minutes on 8 cores and the planted fault 2 minutes more.
 | full_array | 1 | 35.7 min | run B |
 | read_access | 10, and 10 more under the planted fault | 59 s | one run at tt, 125 C |
 | idle | 10 | 39 s | `signoff sim signoff/menvig.toml idle --corner tt` |
-| supply_current | 1 | 11.4 min | run E |
+| supply_current | 1 | 10.0 min | run E |
 | hold_margin | 300 | 1.4 s | one nominal run at tt |
 | read_margin | 300 | 1.9 s | one nominal run at tt |
 | decoder | 5 | 71 s | `signoff sim signoff/menvig.toml decoder --corner tt` |
