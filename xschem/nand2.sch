@@ -4,31 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/logic_cells.py; edit that script, not this file} -400 -380 0 0 0.2 0.2 {}
-T {long pull-ups: one NAND2 a group is low in idle} 60 -160 0 0 0.25 0.25 {}
-T {2x width for the series pair} 60 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.25u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=A}
-C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 -30 0 1 {name=l4 lab=Y}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M2 l=0.25u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -60 0 0 {name=l5 lab=B}
-C {lab_pin.sym} 220 -90 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 220 -60 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=Y}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M3 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 60 0 0 {name=l9 lab=B}
-C {lab_pin.sym} 20 30 0 1 {name=l10 lab=Y}
-C {lab_pin.sym} 20 60 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 90 0 1 {name=l12 lab=mid}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M4 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 180 0 0 {name=l13 lab=A}
-C {lab_pin.sym} 20 150 0 1 {name=l14 lab=mid}
-C {lab_pin.sym} 20 180 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 210 0 1 {name=l16 lab=VSS}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=A}
-C {ipin.sym} -400 -270 0 0 {name=p2 lab=B}
-C {opin.sym} -400 -240 0 0 {name=p3 lab=Y}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
+T {long pull-ups: one NAND2 a group is low in idle} 440 -110 0 0 0.2 0.2 {}
+T {2x width for the series pair} 160 90 0 0 0.2 0.2 {}
+N -200 -170 20 -170 {lab=VDD}
+N 20 -170 320 -170 {lab=VDD}
+N 20 -170 20 -100 {lab=VDD}
+N 320 -170 320 -100 {lab=VDD}
+N 20 -70 20 -20 {lab=Y}
+N 20 -20 20 10 {lab=Y}
+N 320 -70 320 -20 {lab=Y}
+N 20 -20 320 -20 {lab=Y}
+N 320 -20 460 -20 {lab=Y}
+N -200 100 -80 100 {lab=A}
+N -80 -100 -80 100 {lab=A}
+N -80 100 -80 160 {lab=A}
+N -80 -100 -20 -100 {lab=A}
+N -80 160 -20 160 {lab=A}
+N -200 40 -40 40 {lab=B}
+N -40 40 -20 40 {lab=B}
+N -40 -40 -40 40 {lab=B}
+N -40 -40 240 -40 {lab=B}
+N 240 -100 240 -40 {lab=B}
+N 240 -100 280 -100 {lab=B}
+N 20 70 20 130 {lab=mid}
+N 20 40 130 40 {lab=VSS}
+N 130 40 130 230 {lab=VSS}
+N 20 160 20 230 {lab=VSS}
+N -200 230 20 230 {lab=VSS}
+N 20 230 130 230 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.25u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M2 l=0.25u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M3 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M4 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 20 100 0 1 {name=p6 sig_type=std_logic lab=mid}
+C {ipin.sym} -200 100 0 0 {name=p1 lab=A}
+C {ipin.sym} -200 40 0 0 {name=p2 lab=B}
+C {opin.sym} 460 -20 0 0 {name=p3 lab=Y}
+C {iopin.sym} -200 -170 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -200 230 0 1 {name=p5 lab=VSS}

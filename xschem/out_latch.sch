@@ -4,57 +4,79 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/column_cells.py; edit that script, not this file} -400 -380 0 0 0.2 0.2 {}
-T {drives the output wire, 0.2 um for idle leakage} 140 -210 0 0 0.25 0.25 {}
-T {hold only} 740 -210 0 0 0.25 0.25 {}
-T {late input next to Q} 140 -10 0 0 0.25 0.25 {}
-T {drives the output wire} 140 190 0 0 0.25 0.25 {}
-T {as M1: equal loads on OUT and OUTB} 1340 -210 0 0 0.25 0.25 {}
-T {hold only} 1940 -210 0 0 0.25 0.25 {}
-T {minimum: light load on Q} 1340 -10 0 0 0.25 0.25 {}
-T {as M4: equal loads on OUT and OUTB} 1340 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=S_N}
-C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 -170 0 1 {name=l4 lab=Q}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 -200 0 0 {name=l5 lab=qb}
-C {lab_pin.sym} 620 -230 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 620 -200 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 620 -170 0 1 {name=l8 lab=Q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l9 lab=qb}
-C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=Q}
-C {lab_pin.sym} 20 0 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 20 30 0 1 {name=l12 lab=q_stack}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l13 lab=S_N}
-C {lab_pin.sym} 20 170 0 1 {name=l14 lab=q_stack}
-C {lab_pin.sym} 20 200 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 230 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M5 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -200 0 0 {name=l17 lab=R_N}
-C {lab_pin.sym} 1220 -230 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 1220 -200 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1220 -170 0 1 {name=l20 lab=qb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=M6 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 -200 0 0 {name=l21 lab=Q}
-C {lab_pin.sym} 1820 -230 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 1820 -200 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 1820 -170 0 1 {name=l24 lab=qb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l25 lab=Q}
-C {lab_pin.sym} 1220 -30 0 1 {name=l26 lab=qb}
-C {lab_pin.sym} 1220 0 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1220 30 0 1 {name=l28 lab=qb_stack}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M8 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l29 lab=R_N}
-C {lab_pin.sym} 1220 170 0 1 {name=l30 lab=qb_stack}
-C {lab_pin.sym} 1220 200 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 1220 230 0 1 {name=l32 lab=VSS}
-C {ipin.sym} -400 -300 0 0 {name=p1 lab=S_N}
-C {ipin.sym} -400 -270 0 0 {name=p2 lab=R_N}
-C {opin.sym} -400 -240 0 0 {name=p3 lab=Q}
-C {iopin.sym} -400 -210 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 -180 0 0 {name=p5 lab=VSS}
+T {drives the output
+wire, 0.2 um for
+idle leakage} 410 -125 0 0 0.2 0.2 {}
+T {hold only} 300 -170 0 0 0.2 0.2 {}
+T {late input next to Q} 470 15 0 0 0.2 0.2 {}
+T {drives the output wire} 100 190 0 0 0.2 0.2 {}
+T {as M1: equal loads
+on OUT and OUTB} -550 -125 0 0 0.2 0.2 {}
+T {hold only} -300 -170 0 1 0.2 0.2 {}
+T {minimum: light load on Q} -470 15 0 1 0.2 0.2 {}
+T {as M4: equal loads
+on OUT and OUTB} -260 190 0 0 0.2 0.2 {}
+N -840 -200 -680 -200 {lab=VDD}
+N -680 -200 -280 -200 {lab=VDD}
+N -280 -200 280 -200 {lab=VDD}
+N 280 -200 680 -200 {lab=VDD}
+N -680 -200 -680 -100 {lab=VDD}
+N -280 -200 -280 -100 {lab=VDD}
+N 280 -200 280 -100 {lab=VDD}
+N 680 -200 680 -100 {lab=VDD}
+N -680 -70 -680 -40 {lab=qb}
+N -680 -40 -280 -40 {lab=qb}
+N -280 -70 -280 -60 {lab=qb}
+N -280 -60 -280 -40 {lab=qb}
+N -280 -40 -280 -10 {lab=qb}
+N -280 -60 -160 -60 {lab=qb}
+N -160 -60 160 -20 {lab=qb}
+N 160 -20 240 -20 {lab=qb}
+N 240 -100 240 -20 {lab=qb}
+N 240 -20 240 20 {lab=qb}
+N 680 -70 680 -40 {lab=Q}
+N 280 -40 680 -40 {lab=Q}
+N 680 -40 900 -40 {lab=Q}
+N 280 -70 280 -60 {lab=Q}
+N 280 -60 280 -40 {lab=Q}
+N 280 -40 280 -10 {lab=Q}
+N 160 -60 280 -60 {lab=Q}
+N -160 -20 160 -60 {lab=Q}
+N -240 -20 -160 -20 {lab=Q}
+N -240 -100 -240 -20 {lab=Q}
+N -240 -20 -240 20 {lab=Q}
+N -280 50 -280 110 {lab=qb_stack}
+N 280 50 280 110 {lab=q_stack}
+N -840 140 -760 140 {lab=R_N}
+N -760 140 -320 140 {lab=R_N}
+N -760 -100 -760 140 {lab=R_N}
+N -760 -100 -720 -100 {lab=R_N}
+N -840 300 760 300 {lab=S_N}
+N 760 140 760 300 {lab=S_N}
+N 760 -100 760 140 {lab=S_N}
+N 720 -100 760 -100 {lab=S_N}
+N 320 140 760 140 {lab=S_N}
+N -420 20 -280 20 {lab=VSS}
+N 280 20 420 20 {lab=VSS}
+N -280 140 -280 240 {lab=VSS}
+N 280 140 280 240 {lab=VSS}
+N -840 240 -280 240 {lab=VSS}
+N -280 240 280 240 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 1 {name=M1 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -100 0 0 {name=M2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 20 0 0 {name=M3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 140 0 1 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -100 0 0 {name=M5 l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -100 0 1 {name=M6 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 20 0 1 {name=M7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 140 0 0 {name=M8 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -420 20 0 0 {name=p6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 20 0 1 {name=p7 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -480 -40 0 0 {name=p8 sig_type=std_logic lab=qb}
+C {lab_wire.sym} -280 80 0 1 {name=p9 sig_type=std_logic lab=qb_stack}
+C {lab_wire.sym} 280 80 0 1 {name=p10 sig_type=std_logic lab=q_stack}
+C {ipin.sym} -840 300 0 0 {name=p1 lab=S_N}
+C {ipin.sym} -840 140 0 0 {name=p2 lab=R_N}
+C {opin.sym} 900 -40 0 0 {name=p3 lab=Q}
+C {iopin.sym} -840 -200 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -840 240 0 1 {name=p5 lab=VSS}

@@ -28,4 +28,3 @@ T {VDD} -28 -36 0 0 0.2 0.2 {}
 T {VSS} -28 24 0 0 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.2 0.2 {}
 T {@name} -60 65 0 0 0.2 0.2 {}
-T {Typed out by xschem/column_cells.py} -60 85 0 0 0.1 0.1 {}

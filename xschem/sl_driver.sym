@@ -24,4 +24,3 @@ T {Y} 36 -6 0 1 0.2 0.2 {}
 T {drv} -20 -6 0 0 0.2 0.2 {}
 T {@symname} -40 -75 0 0 0.2 0.2 {}
 T {@name} -40 55 0 0 0.2 0.2 {}
-T {Typed out by xschem/logic_cells.py} -40 75 0 0 0.1 0.1 {}

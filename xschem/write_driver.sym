@@ -31,4 +31,3 @@ T {VDD} 32 -36 0 0 0.2 0.2 {}
 T {VSS} -48 24 0 0 0.2 0.2 {}
 T {@symname} -80 -80 0 0 0.2 0.2 {}
 T {@name} -80 65 0 0 0.2 0.2 {}
-T {Typed out by xschem/column_cells.py} -80 85 0 0 0.1 0.1 {}
