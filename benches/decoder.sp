@@ -376,7 +376,23 @@ else
   let wrong = wrong + 100
 end
 
+* A select line may pulse while the address settles under SEL_EN, which
+* only closes that row's footer for a moment and pulls its SRC toward VSS.
+* A word line must never rise on a row that is not read.
+let sl_glitch = 0
+foreach row 0 1 2 3 4 6 7 8 9 11 12 13 14 15
+  let probe = 10
+  meas tran probe max v(wl{$row}) from=0.5n to=18.9n
+  if probe > half
+    let wrong = wrong + 1
+  end
+  let probe = 10
+  meas tran probe max v(sl{$row}) from=0.5n to=18.9n
+  let sl_glitch = max(sl_glitch, probe)
+end
+
 if missing = 0
+  echo "sl_glitch_v = $&sl_glitch"
   echo "sl_rise_ns = $&sl_worst"
   echo "wl_rise_ns = $&wl_worst"
   echo "wl_fall_ns = $&fall_worst"

@@ -11,16 +11,24 @@
 .include build/benches/harness.inc
 .include build/benches/full_array.ic
 
-.model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/full_array.hex" "+memory:$ROOT/build/benches/checkerboard.mem"]
+* the sequencer's outputs leave it after the flip-flop's clock-to-output fall (0.398 ns)
+.model sequencer d_cosim simulation="ivlng" delay=0.398282n
++ sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/full_array.hex"
++ "+memory:$ROOT/build/benches/checkerboard.mem" "+reads:32" "+writes:16"]
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 .control
 set num_threads=1
+
+* ngspice drops trtol to 1 when an XSPICE device is present; 7 is its usual
+* value. With reltol 1e-3 this halves the run and moves no figure by more
+* than a few percent (design notes, CPU time of the transient benches).
+set xtrtol=7
+option reltol=1e-3
 save vdd edge_mark hold_mark xm.xarr.xr15.src xm.xarr.xr14.src xm.pre_n_15 xm.wen_15
-tran 50p 100.6u 0 100n
+tran 50p 100.6u 0 1u
 
 * SRC of the critical row at the retention operating point and at the end of the window
 meas tran t_window_end when v(hold_mark)=0.5 fall=1

@@ -199,13 +199,13 @@ end
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter rfq{$k} = 1
 end
-dc vforce 0 $top 0.005
+dc vforce 0 $top 0.01
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   wrdata hold_q{$k}.dat v(xrow.xc{$k}.qb)
   alter rfq{$k} = 1e15
   alter rfqb{$k} = 1
 end
-dc vforce 0 $top 0.005
+dc vforce 0 $top 0.01
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   wrdata hold_qb{$k}.dat v(xrow.xc{$k}.q)
 end

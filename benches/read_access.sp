@@ -12,20 +12,42 @@
 .include build/benches/harness.inc
 .include build/benches/read_access.ic
 
-.model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/read_access.hex" "+memory:$ROOT/build/benches/checkerboard.mem"]
+* the sequencer's outputs leave it after the flip-flop's clock-to-output fall (0.398 ns)
+.model sequencer d_cosim simulation="ivlng" delay=0.398282n
++ sim_args=["$ROOT/build/rtl/menvig_drive.vvp" "+program:$ROOT/build/benches/read_access.hex"
++ "+memory:$ROOT/build/benches/checkerboard.mem" "+reads:1" "+writes:0"]
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 .control
 set num_threads=1
-save vdd edge_mark q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.xarr.xr15.wl15 xm.xarr.xr15.src_far xm.sae_15 xm.bl14 xm.blb14 xm.bl15 xm.blb15
+
+* ngspice drops trtol to 1 when an XSPICE device is present; 7 is its usual
+* value. With reltol 1e-3 this halves the run and moves no figure by more
+* than a few percent (design notes, CPU time of the transient benches).
+set xtrtol=7
+option reltol=1e-3
+save vdd edge_mark xm.wen_15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.xarr.xr15.wl15 xm.xarr.xr15.src_far xm.sae_15 xm.bl14 xm.blb14 xm.bl15 xm.blb15
 tran 20p 20n 0 0.2n
 
 let supply = v(vdd)[0]
 let half = supply/2
-meas tran t_edge when v(edge_mark)=0.5 rise=1
+* the marker leaves the sequencer model 398 ps after the clock edge and
+* ramps over 100 ps
+meas tran t_mark when v(edge_mark)=0.5 rise=1
+let t_edge = t_mark - 0.398282e-9 - 50e-12
+
+* the program must make exactly one read and no write
+let sae_on = v(xm.sae_15) gt half
+let wen_on = v(xm.wen_15) gt half
+let points = length(sae_on)
+let sae_rises = (sae_on[1,points-1] - sae_on[0,points-2]) gt 0.5
+let wen_rises = (wen_on[1,points-1] - wen_on[0,points-2]) gt 0.5
+* a mean times a length comes back a hair off a whole number
+let sense_pulses = mean(sae_rises)*length(sae_rises)
+let write_pulses = mean(wen_rises)*length(wen_rises)
+print sense_pulses write_pulses
 
 * a crossing that never comes leaves these at zero, before the edge
 let t_fall = 0
@@ -38,7 +60,7 @@ meas tran q14_end find v(q14) at=19n
 * guard: both crossings after the edge, in their direction, and final levels at the rails
 let valid = 0
 if (t_fall gt t_edge) and (t_rise gt t_edge) and (q15_end lt 0.1*supply) and (q14_end gt 0.9*supply)
-  let valid = 1
+  let valid = (abs(sense_pulses - 1) lt 0.5) and (write_pulses lt 0.5)
 end
 if valid
   let access_fall_ns = 1e9*(t_fall - t_edge)
@@ -46,7 +68,7 @@ if valid
   let access_ns = max(access_fall_ns, access_rise_ns)
   print access_fall_ns access_rise_ns access_ns
 else
-  echo "read_access: no valid crossing of q14 and q15"
+  echo "read_access: no valid crossing of q14 and q15, or not one read alone"
 end
 
 * every output at its final level: row 15 holds 0x5555 (even columns 1)

@@ -2,6 +2,8 @@
 // access sequencer from its own 800 MHz clock, plays a program of writes,
 // reads and clock-stopped retention windows, and counts every read bit that
 // differs from a reference copy of the memory (an unknown level counts too).
+// The deck states how many reads and writes its program must make, and every
+// bit of an access that did not run counts as an error.
 `timescale 1ps/1ps
 
 module menvig_drive #(
@@ -48,6 +50,8 @@ module menvig_drive #(
   logic [23:0] plan [STEPS];
   logic [15:0] memory [16];
   string       program_file, memory_file;
+  int          expect_reads, expect_writes;
+  int          missing_accesses;
   int          bit_errors = 0;
   int          reads = 0;
   int          writes = 0;
@@ -61,7 +65,7 @@ module menvig_drive #(
     @(negedge clk);
     req = 1'b0;
 
-    // sample q at the start of phase 7
+    // sample q on the phase-6 edge
     repeat (6) @(posedge clk);
     if (write) begin
       memory[address] = data;
@@ -75,8 +79,9 @@ module menvig_drive #(
   endtask
 
   initial begin
-    if (!$value$plusargs("program:%s", program_file) || !$value$plusargs("memory:%s", memory_file)) begin
-      $display("menvig_drive: +program:FILE and +memory:FILE are required");
+    if (!$value$plusargs("program:%s", program_file) || !$value$plusargs("memory:%s", memory_file)
+        || !$value$plusargs("reads:%d", expect_reads) || !$value$plusargs("writes:%d", expect_writes)) begin
+      $display("menvig_drive: +program:FILE, +memory:FILE, +reads:N and +writes:N are required");
       $finish;
     end
     for (int i = 0; i < STEPS; i++) plan[i] = '0;
@@ -107,8 +112,13 @@ module menvig_drive #(
       endcase
     end
 
+    missing_accesses = (reads > expect_reads ? reads - expect_reads : expect_reads - reads)
+                     + (writes > expect_writes ? writes - expect_writes : expect_writes - writes);
+    bit_errors += 16 * missing_accesses;
+
     $display("\nreads = %0d", reads);
     $display("writes = %0d", writes);
+    $display("missing_accesses = %0d", missing_accesses);
     $display("bit_errors = %0d", bit_errors);
 
     // ending this thread inside ngspice trips an assertion in the Icarus runtime

@@ -1,3 +1,5 @@
+import pytest
+
 from menvig import stimulus
 
 
@@ -30,6 +32,45 @@ def test_every_row_is_checked_after_the_hold():
     assert set(stimulus.checkerboard_loads()) | read_after == set(range(16))
 
 
+def read_words(steps, memory):
+    """The word each read of a program returns, in order."""
+    memory = list(memory)
+    words = []
+    for op, row, data in (decode(s) for s in steps):
+        if op == stimulus.OP_WRITE:
+            memory[row] = data
+        elif op == stimulus.OP_READ:
+            words.append(memory[row])
+    return words
+
+
+def test_every_read_flips_every_bit():
+    memory = stimulus.checkerboard_memory()
+    for name in ("checkerboard", "full_array", "read_access", "supply_current"):
+        words = read_words(stimulus.PROGRAMS[name](), memory)
+        q = words[0] ^ 0xFFFF
+        for word in words:
+            assert word ^ q == 0xFFFF, name
+            q = word
+
+
+def test_every_bit_read_both_ways():
+    memory = stimulus.checkerboard_memory()
+    for name in ("checkerboard", "full_array"):
+        words = read_words(stimulus.PROGRAMS[name](), memory)
+        for c in range(16):
+            assert {(w >> c) & 1 for w in words} == {0, 1}, name
+
+
+def test_first_read_word():
+    memory = stimulus.checkerboard_memory()
+    assert stimulus.first_read_word(stimulus.checkerboard_program(), memory) == 0x5555
+    writes_first = [stimulus.step(stimulus.OP_WRITE, 3, 0x1234), stimulus.step(stimulus.OP_READ, 3)]
+    assert stimulus.first_read_word(writes_first, memory) == 0x1234
+    with pytest.raises(ValueError):
+        stimulus.first_read_word([stimulus.step(stimulus.OP_HOLD, 0, 10)], memory)
+
+
 def test_load_check_direction():
     lines = stimulus.load_check_lines({3: 0x0001})
     text = " ".join(lines)
@@ -40,10 +81,12 @@ def test_load_check_direction():
 
 
 def test_supply_program_alternates():
-    ops = [decode(s)[0] for s in stimulus.supply_current_program()]
-    assert len(ops) == 16
-    assert ops[0::2] == [stimulus.OP_WRITE] * 8
-    assert ops[1::2] == [stimulus.OP_READ] * 8
+    steps = [decode(s) for s in stimulus.supply_current_program()]
+    assert len(steps) == 16
+    assert [op for op, _, _ in steps[0::2]] == [stimulus.OP_WRITE] * 8
+    assert [op for op, _, _ in steps[1::2]] == [stimulus.OP_READ] * 8
+    # each read returns the row just written
+    assert [row for _, row, _ in steps[0::2]] == [row for _, row, _ in steps[1::2]]
 
 
 def test_read_access_starts_opposite():
