@@ -11,14 +11,15 @@ ROWS = 16
 # about 0.15 fF/um with area, fringe and both neighbours' sidewalls
 OHM_PER_UM = 0.088 / 0.2
 FF_PER_UM = 0.15
-COLUMN_CONTROL_UM = 45.0
-ROW_CONTROL_UM = 40.0
+# across the drawn core: 16 columns at 4.9 um and the dummy columns
+COLUMN_CONTROL_UM = 88.0
 OUTPUT_UM = 45.0
 
 
-def buffer(lines, name, node_in, node_out, fanout):
-    """Two inverter stages, the second repeated `fanout` times in parallel."""
-    lines.append(f"x{name}_1 {node_in} {name}_b VDD VSS inv")
+def buffer(lines, name, node_in, node_out, fanout, first=1):
+    """Two inverter stages, `first` and `fanout` inverters in parallel."""
+    for k in range(first):
+        lines.append(f"x{name}_1{'' if k == 0 else f'_{k}'} {node_in} {name}_b VDD VSS inv")
     for k in range(fanout):
         lines.append(f"x{name}_2_{k} {name}_b {node_out} VDD VSS inv")
 
@@ -51,7 +52,8 @@ def main(path):
     for k in range(4):
         buffer(lines, f"addr{k}", f"A{k}", f"a{k}_i", 1)
     buffer(lines, "sel", "SEL_EN", "sel_en_i", 3)
-    buffer(lines, "wl", "WL_EN", "wl_en_i", 3)
+    # the word line's rise at the far cell sets the bitline split at SAE
+    buffer(lines, "wl", "WL_EN", "wl_en_i", 8, first=2)
 
     lines += ["", "* column control buffers, one each for 16 columns"]
     buffer(lines, "pre", "PRE_N", "pre_n_i", 4)

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {on in idle, so minimum length} 740 -110 0 0 0.2 0.2 {}
-T {narrow stack: leaks in idle,
+T {0.9 um stack: pulls the word-line
+driver's wide gate down fast,
 enable nearest Y} 760 150 0 0 0.2 0.2 {}
 N -200 -170 20 -170 {lab=VDD}
 N 20 -170 320 -170 {lab=VDD}
@@ -40,9 +41,9 @@ N 620 340 730 340 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=M5 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M6 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=M4 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=M5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M6 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 620 100 0 1 {name=p7 sig_type=std_logic lab=mid_c}
 C {lab_wire.sym} 620 220 0 1 {name=p8 sig_type=std_logic lab=mid_b}
 C {ipin.sym} -200 280 0 0 {name=p1 lab=A}
