@@ -1,23 +1,41 @@
 # Menvig build and test
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc),)
+$(error the IHP SG13G2 PDK is not under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
+
+# xschem quits with no netlist when HOME is unset, unwritable or has no .xschem folder
+ifeq ($(shell test -n "$$HOME" -a -w "$$HOME" && echo ok),)
+HOME := $(CURDIR)/build/home
+export HOME
+endif
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
+STIMULI := build/benches/harness.inc build/benches/checkerboard.mem build/benches/checkerboard.check build/benches/array.force \
+  $(foreach bench,checkerboard full_array read_access supply_current,build/benches/$(bench).hex) \
+  $(foreach bench,checkerboard full_array read_access supply_current idle,build/benches/$(bench).ic build/benches/$(bench).force)
 
-.PHONY: all netlists seq stimuli generated checkerboard test pytest signoff clean
+.PHONY: all netlists seq stimuli generated layout checkerboard test pytest signoff clean
 
-all: netlists seq stimuli checkerboard
+all: netlists seq stimuli layout checkerboard
 
-netlists: $(NETLISTS)
-
-# xschem quits with no netlist when HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch xschem/%.sym
+# Leaves are netlisted on every build, and netlists of leaves that are gone
+# are removed, so a stale or hand-edited netlist never reaches a bench.
+netlists:
 	@mkdir -p build/xschem $(HOME)/.xschem
-	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
-	@test -s $@
+	@for stale in $(filter-out $(NETLISTS),$(wildcard build/xschem/*.spice)); do rm -f $$stale; done
+	@set -e; for cell in $(CELLS); do \
+	  rm -f build/xschem/$$cell.spice; \
+	  (cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $$cell.sch >/dev/null); \
+	  test -s build/xschem/$$cell.spice || { echo "no netlist of $$cell"; exit 1; }; \
+	done
 
 seq: build/rtl/menvig_drive.vvp
 
@@ -25,24 +43,18 @@ build/rtl/menvig_drive.vvp: rtl/menvig_seq.sv tb/menvig_drive.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
-stimuli: build/benches/harness.inc
+stimuli: $(STIMULI)
 
-build/benches/harness.inc: menvig/stimulus.py
+$(STIMULI) &: menvig/stimulus.py
 	$(PYTHON) -m menvig.stimulus build/benches
+	@touch $(STIMULI)
 
-# regular netlists, schematics and benches are typed out by scripts; this
+# regular netlists and benches are typed out by scripts; this
 # keeps each in step with its script
-generated: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py xschem/column_cells.py \
-  xschem/logic_cells.py spice/row_decoder.py
+generated: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py \
+  spice/row_decoder.py
 	@mkdir -p build/spice build/margin
 	$(PYTHON) benches/margin_benches.py build/margin
-	@mkdir -p build/cells
-	$(PYTHON) xschem/column_cells.py build/cells
-	$(PYTHON) xschem/logic_cells.py build/cells
-	for f in write_driver sense_amp out_latch nand2 nand3 sl_driver wl_driver; do \
-	  cmp build/cells/$$f.sch xschem/$$f.sch && cmp build/cells/$$f.sym xschem/$$f.sym || exit 1; \
-	done
-	cmp build/cells/inv.sch xschem/inv.sch
 	$(PYTHON) spice/row_decoder.py build/spice/row_decoder.sp
 	cmp build/spice/row_decoder.sp spice/row_decoder.sp
 	cmp build/margin/hold_margin.sp benches/hold_margin.sp
@@ -52,14 +64,30 @@ generated: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.
 	cmp build/spice/menvig_macro.sp spice/menvig_macro.sp
 	cmp build/spice/sram_row.sp spice/sram_row.sp
 	cmp build/spice/sram_array.sp spice/sram_array.sp
+	cmp build/spice/sram_array_lvs.sp spice/sram_array_lvs.sp
 
-checkerboard: netlists seq stimuli generated
-	signoff sim signoff/menvig.toml checkerboard --corner tt
+# Magic waits on stdin after a Tcl error and then exits 0, so the script
+# catches its own errors and exits 1
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/sram_array.gds
+
+build/layout/sram_array.gds: layout/sram_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sram_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/sram_cell.gds -a -s build/layout/row_footer.gds -a -s $@
+
+doc/sram_array_layout.png: build/layout/sram_array.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
+
+checkerboard: netlists seq stimuli generated layout
+	signoff sim signoff/menvig.toml checkerboard --corner tt -j 2
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists seq stimuli generated
+signoff: netlists seq stimuli generated layout
 	@set -e; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config; \
@@ -69,3 +97,23 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the corner crossings, with the drawn core
+# extracted, outside CI. signoff sim judges every row at the given corner,
+# stretch rows and rows stated for other corners too, so a failure is read
+# against each row's own scope in build/crossings/*/spec/table.md. Every
+# crossing runs even after a miss.
+CROSSING_BENCHES := write_margin hold_margin read_margin footer idle decoder column sense_offset read_access
+CROSSING_JOBS ?= 3
+
+.PHONY: crossings
+
+crossings: netlists seq stimuli generated layout
+	@status=0; \
+	for run in "slow_cold ss_cold temp=-40" "fast_hot_low ff_hot temp=125" \
+	  "ff_wcs ff_wcs temp=125" "ss_bcs ss_bcs temp=-40"; do \
+	  set -- $$run; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$2 --at vdd=1.08 --at $$3 \
+	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$1 || status=1; \
+	done; \
+	exit $$status

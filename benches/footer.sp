@@ -5,6 +5,16 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* A second footer and clamp on their own, SRC forced to the row's idle
+* level. The extracted leaf has no device names that a probe could trust,
+* so the footer's share is the current that goes when its gate is taken
+* 0.15 V below VSS. That cuts the footer's subthreshold current about 70
+* times and leaves the clamp's current as it was; a deeper step lets the
+* drain's gate-induced leakage in at -40 C.
+vsrc_probe src_probe 0 0
+vsl_probe sl_probe 0 0
+xprobe src_probe sl_probe vss row_footer
+
 * SL and WL drivers, low in retention
 vsl sl_drv 0 0
 rsl sl_drv sl 300
@@ -96,20 +106,30 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* Every cell current in the row leaves SRC through the footer or the clamp.
-let footer_off = @n.xrow.xf.xm1.nsg13_lv_nmos[ids]
-let clamp = @n.xrow.xf.xm2.nsg13_lv_nmos[ids]
-let ratio = footer_off / (footer_off + clamp)
-let src_mv = 1000 * src
-let leak_na = 1e9 * (footer_off + clamp)
 echo "footer_unsettled = $&unsettled"
 if unsettled > 0
   echo "error: retention point has $&unsettled unsettled cells"
   quit 1
 end
+let src_mv = 1000 * src
 echo "src_idle_mv = $&src_mv"
+
+* Every cell current in the row leaves SRC through the footer or the clamp,
+* so the leaf's current at the idle level is the row's leakage.
+set src_idle = "$&src"
+alter vsrc_probe dc = $src_idle
+op
+let leaf = -i(vsrc_probe)
+set leaf_kept = "$&leaf"
+alter vsl_probe dc = -0.15
+op
+let clamp = -i(vsrc_probe)
+let ratio = ($leaf_kept - clamp) / $leaf_kept
+let leak_na = 1e9 * $leaf_kept
 echo "row_leak_na = $&leak_na"
 echo "footer_off_ratio = $&ratio"
+alter vsrc_probe dc = 0
+alter vsl_probe dc = 0
 
 * full row read, bitlines held by the precharge
 alter vsl dc = $top

@@ -92,12 +92,6 @@ let src_idle_min_mv = 1000*src_min
 let src_idle_max_mv = 1000*src_max
 print src_idle_mv src_idle_min_mv src_idle_max_mv
 
-* footer off current over the row's leakage, critical row
-let footer = @n.xm.xarr.xr15.xf.xm1.nsg13_lv_nmos[ids]
-let clamp = @n.xm.xarr.xr15.xf.xm2.nsg13_lv_nmos[ids]
-let footer_off_ratio = footer/(footer + clamp)
-print footer_off_ratio
-
 * storage nodes not at a rail: a 1 within 20 mV of VDD, a 0 within 20 mV of its SRC or VSS
 let unsettled_nodes = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

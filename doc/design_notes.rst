@@ -3,8 +3,10 @@ Menvig design notes
 
 These notes keep each design failure met while the macro was built, with its
 cause and the fix, and the runs that the specification asks to be recorded
-outside CI. Figures come from the schematic (netlisted leaves, hand-written
-levels above, estimated wire loads) unless a note says otherwise.
+outside CI. The older notes give figures from the schematic (netlisted
+leaves, hand-written levels above, estimated wire loads). Since the core was
+drawn, the benches simulate the extracted bit cell and footer, and a note
+says which of the two a figure comes from.
 
 Footer of minimum length
 ------------------------
@@ -116,6 +118,21 @@ CPU-seconds, almost all of it in the evaluation of some 2,500 PSP devices, so
 the full array (48 accesses) stays far over budget and sets the length of a
 CI pass.
 
+That pass took 171 CPU-minutes, which a 2-core CI machine can't fit into its
+120 minutes once the drawn core, the offset bench and the model are added.
+ngspice drops trtol to 1 whenever an XSPICE device is present, so the
+whole-macro transients now set ``xtrtol=7`` (its usual value) and run at
+reltol 1e-3. We compared the two on ``read_access`` at all ten corner points
+on the schematic: one read took 28 CPU-seconds against 56, the access time
+moved by at most 20 ps (0.5 %) and the split at SAE by at most 10 mV (5 %, at
+ff_hot, 125 C; 4 % at the worst corner, ss_cold, 125 C). The checkerboard now
+makes eight accesses instead of ten (the reads before the retention window
+were dropped, and every read still returns the complement of the word before
+it), and its retention window runs with a maximum step of 1 us. With the
+drawn core a checkerboard run takes about 105 CPU-seconds against 7.7
+minutes. The margin benches sweep in 10 mV steps instead of 5 mV, which moved
+no margin by more than 0.7 mV at tt, ff_hot and fs and halved their runs.
+
 Row decoder speed and leakage
 -----------------------------
 
@@ -131,8 +148,20 @@ of two short ones. The word-line driver was first sized at ss_cold, and fs
 then gave 0.79 ns, since at fs the PMOS is slow while the NAND3 is fast.
 
 SRC falls below 50 mV 0.97 ns after SEL_EN at ss_cold in the ``decoder``
-bench. That misses the plan's 0.6 ns aim but still lands inside phase 0,
-before WL_EN.
+bench, but that bench drives SEL_EN straight from a kit buffer. In the macro
+the flip-flop delay, the bridge and the pin buffers come first: with the drawn
+core and the faster NAND3 below, the far end of row 15's SRC is under 50 mV
+0.53 ns into phase 1 at ss_cold, 125 C (0.48 ns at -40 C), still 0.87 ns
+ahead of the far word line. When SL falls the footer's overlap kicks SRC to
+-3.8 mV at most, not the -0.1 V that the plan feared.
+
+The address and SEL_EN change on the same clock edge, so a select line of
+the old row can pulse while the address settles (row 0 reaches about 1 V for
+0.3 ns when the address goes from 0 to 15). That only closes the row's
+footer for a moment and pulls its SRC toward VSS, which does no harm to the
+data. A word line must never pulse: ``decoder`` now checks every unselected
+word line over the whole run, not just while WL_EN is high, and prints the
+highest select-line pulse as ``sl_glitch_v``.
 
 Bitline split at SAE in the macro
 ---------------------------------
@@ -153,6 +182,38 @@ against 142 nA) and brings the worst word-line rise to 0.52 ns. The split is
 now above five sigma of the offset but still short of 150 mV hot; it is on
 the list of open items until the offset bench holds it.
 
+Drawing the core made it worse. The extracted cell put the two bitlines
+0.31 um apart on Metal3, coupled by 0.7 fF a cell: as BL falls during a read
+it drags BLB down with it, and the split at ss_cold, 125 C fell to 77 mV
+(121 mV at tt). We first spread the bitlines 2.2 um apart with a Metal2 jog
+from the drain contacts, which cut the coupling to 0.25 fF a cell, but the
+word line still came too late, so we timed its path (ss_cold, 125 C, drawn
+core, from the phase-1 edge): 0.51 ns to the bridge, 0.1 ns in the pin
+buffer, 0.32 ns in the macro's WL_EN buffer, 0.22 ns in the NAND3 and 0.51 ns
+in the word-line driver, which now carries 32 long access gates and its wire
+(about 140 fF). Each step was tried in turn on the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Split at SAE, ss_cold, 125 C
+   * - drawn core, bitlines apart
+     - 77 mV
+   * - WL_EN buffer of 2 and 8 inverters (was 1 and 3)
+     - 90 mV
+   * - and a 5.6 um driver PMOS (was 2.8 um)
+     - 100 mV
+   * - and a 0.9 um NAND3 stack (was 0.45 um)
+     - 146 mV
+
+The NAND3's stack was the real limit: it could not pull the wider driver's
+gate down fast. The access time did not grow, since SAE still fires on the
+phase-2 edge, and the phase plan is unchanged. The cost is leakage of
+the wider driver PMOS and NAND3 stacks, given under the idle figures in the
+README. A later or self-timed SAE would have cost access time, and a larger
+input pair would have loaded the bitlines.
+
 Sense amplifier offset and latch loads
 --------------------------------------
 
@@ -163,7 +224,26 @@ the offset, because the input pair at high overdrive refers it to the input,
 and a 16-seed run gave 35 to 37 mV of sigma. Larger latch NMOS (1.6 x 0.26 um)
 and input pair (2.4 x 0.18 um) brought it to 13 to 17 mV, so five sigma stays
 under the 150 mV split. That run used a stepped-input deck outside the
-project; the offset bench of its own is still to be written.
+project.
+
+The offset bench ``sense_offset`` now measures it with the real loads: one
+column's periphery with its output latch, 35 fF floating bitlines and SAE
+through the macro's column buffer and the estimated SAE line. The bitlines
+start apart by a split, SAE fires, and a bisection of eight steps over
++-100 mV finds the split at which the decision flips (0.8 mV resolution).
+With the latch NMOS at 1.6 x 0.26 um and the latch PMOS at 0.5 x 0.13 um the
+sigma over 30 samples was 11.8 to 15.1 mV, the worst at ff_hot, 125 C.
+Doubling the latch NMOS to 3.2 x 0.26 um and making the PMOS 1.0 x 0.26 um
+(four times the area) brought ff_hot, 125 C to 12.3 mV, while a larger input
+pair alone added bitline load for little gain. The latch devices carry no
+bitline load, so we took that change.
+
+The bench also shows a systematic offset that depends on what the output
+latch holds: -6.6 mV at ff_hot, 125 C with ``q`` at 0, and +2.7 mV with ``q``
+at 1, because the latch's input devices load OUT and OUTB differently in each
+state. The bench starts with ``q`` at 0, the worse state. The rows hold the
+sigma at 14 mV and the systematic part within 8 mV, and the split at SAE at
+92 mV or more, which is six sigma plus the systematic part.
 
 Metastable write driver at ss_cold
 ----------------------------------
@@ -172,6 +252,136 @@ A stacked pull-down in the write driver's D_N inverter left a floating node at
 -40 C. The direct solve failed, and the fallback found the symmetric mid-rail
 solution for the cell and the latch in the column bench. The inverter now has a
 single pull-down.
+
+Transient benches that passed without running
+---------------------------------------------
+
+A checkerboard program that held only the retention step passed every row
+with no read and no write, since ``bit_errors`` counted only the reads that
+happened. Each transient deck now states the reads and writes its program
+must make (``+reads:N +writes:N`` to the driver), and the driver counts every
+bit of a missing or extra access as an error. ``read_access`` and
+``supply_current`` also count the SAE and WEN pulses at the last column and
+print no figure when the count is wrong. Every file that a bench reads from
+``build/benches`` is a target of ``make stimuli``, and the leaves are
+netlisted on every build, so a stale or hand-edited netlist never reaches a
+bench.
+
+Sequencer output delay
+----------------------
+
+The d_cosim model's own output delay defaulted to 1 ns, so every sequencer
+output reached the macro 1 ns after Icarus made it, on top of the flip-flop
+delay of the harness, and the driver's sample of ``q`` landed 1 ns early
+against the macro. Setting it to 1 ps broke every transient with "time
+reversal in Icarus Shim VPI": when an output comes later than the delay
+allows, d_cosim cuts the analog step back to a time that Icarus has already
+passed. The delay is now the flip-flop's clock-to-output fall (0.398 ns), and
+a buffer adds the rise's extra 31 ps. That is longer than any time step while
+the clock runs, and it is what the harness means. The access edge marker
+leaves the model with the same delay, so ``read_access`` takes it back off,
+and the marker ramps over 100 ps, so the edge is timed on a net that the
+simulator resolves.
+
+Leaf schematics redrawn
+-----------------------
+
+The leaves were first typed out by two scripts as grids of devices with a
+label on every pin. They are now drawn with wires, PMOS above NMOS and the
+cross-coupled pairs crossed, and the scripts are gone. Before the redraw every
+leaf was netlisted with the Makefile's xschem command and kept as a
+reference. After it, each new netlist was compared with its reference: the
+``.subckt``, port-information and ``.ends`` lines had to match exactly and the
+device lines as a set (names, nodes, models and parameters), so only their
+order could differ. All eleven matched.
+
+Write trip
+----------
+
+Nothing held the write until ``write_margin``: the cell holds a 1 with its
+word line and BLB at VDD and its source on VSS, and BL is swept down until
+the cell flips. On the schematic the trip was 173 mV at worst (sf, 1.32 V,
+125 C), where the long access device meets the long pull-up, and 343 mV at
+best (fs, 1.32 V, -40 C). A project row holds it at 120 mV at every corner,
+both temperatures and both supply ends, which leaves about 50 mV for the
+mismatch of the access and pull-up devices.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/sram_core.tcl`` with Magic's device generators.
+The cell is 4.9 x 3.765 um: the two 1.5 um access devices set the width. Its
+right half mirrors its left, every gate runs vertically, and the only
+difference between the halves is the height of the two Metal1
+cross-coupling links. Odd rows are flipped, so a pair of rows shares its VSS
+or VDD rail, well and taps. A ring of dummy cells, each a copy of the cell
+with every terminal on VDD (so that LVS drops them), gives the edge cells the
+same neighbours as the inner ones. Every cell has a substrate tap on its VSS
+rail and a well tap on its VDD rail. Each row's footer and clamp sit at the
+word-line driver end, past the dummy column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Layer and width
+     - Resistance in the benches
+   * - Word line
+     - Metal1, 0.22 um; Metal3 entry past the footer
+     - 2.45 ohm a cell, 13.6 ohm entry
+   * - Source line
+     - Metal2, 2.24 um
+     - 0.19 ohm a cell, 9.1 ohm tap, 4.5 ohm to the footer
+   * - Footer source
+     - Metal1 bar, Via1 to the VSS spine
+     - 6.5 ohm
+   * - Bitlines
+     - Metal3, 0.2 um, 2.2 um apart
+     - 1.66 ohm a row, 35 ohm tap
+   * - VSS spine
+     - Metal2, 1.2 um
+     - 0.28 ohm a row
+
+The benches simulate the extracted bit cell and footer (capacitance only),
+and ``spice/array_netlists.py`` adds the resistance of the lines between them
+from the drawn widths and the kit's sheet and contact values. The capacitance
+of the wires that lie outside the two cells (the word line's entry, the
+source line over the dummy column, and each bitline over the two dummy rows)
+is estimated from the extracted cell. With no wire capacitance in
+``sram_row`` any more, a run with ``--schematic`` no longer has the row's
+wire loads, so the figures in the README come from the extracted cells.
+
+The first draw ran the bitline jog as tall as the via pads, 0.215 um from
+the 2.24 um source line over a 1.3 um run. The kit's DRC deck passed it, but
+our own wide-line script flagged 256 places under the 0.24 um that a wide
+Metal2 line needs. The jog is now a narrower strap between the two pads.
+
+The footer's off current was read from its device by name, which the
+extracted leaf renumbers. ``footer`` now forces a second footer and clamp to
+the row's idle SRC level and takes the current that goes when the footer's
+gate is taken 0.15 V below VSS, which cuts its subthreshold current about 70
+times and leaves the clamp's as it was. A deeper step let the drain's
+gate-induced leakage in at -40 C and gave a negative share. The ratio moved
+from 0.156 to 0.148 at fs, 125 C.
+
+Own layout rule scripts
+-----------------------
+
+``menvig/layout_rules.py`` measures two of the kit's rules as the
+specification states them. For LU.b it takes the N+ areas outside a well and
+the substrate ties as the kit's deck derives them, grows the ties by a
+128-sided polygon on a 20 um circle and counts every N+ area with any part
+outside. The kit's deck only asks that an area touch the grown region. The
+farthest N+ point is found by bisection on the radius to 0.01 um. For the
+wide-line rule it keeps the parts of each metal wider than the rule's width
+(shrink and grow by half of it), then looks for spaces to any metal of that
+layer under the rule with a parallel run above 1, 10 or 50 um. Two wide lines
+facing each other count too: the kit's form of this check lets each wide
+line's own edge shield the other, and misses that case. The script also
+checks that every port of the extracted ``sram_array`` is a label in the
+GDS, so the figures are known to belong to the circuit that the benches
+simulate. On the drawn core the farthest N+ point is 2.96 um from a tie and
+the least space beside a wide line is 0.240 um.
 
 Margin pilot
 ------------
@@ -209,3 +419,130 @@ mismatch spread a row's idle SRC from 128 to 320 mV, so some hot samples fall
 below the 150 mV floor that the plan sets for the nominal level. The hold
 margin already takes SRC from each sample's own solved row, so the margin
 figures include that spread.
+
+Corner crossings
+----------------
+
+Before the corners count as closed, each block's shortest bench is run once
+where the specification's ranges cross: slow devices at -40 C, fast devices
+at 125 C on the low supply, and the passives of one end against the
+transistors of the other. These runs are kept outside CI. ``make crossings``
+runs them on the schematic with these commands:
+
+.. code-block:: sh
+
+   B="write_margin hold_margin read_margin footer idle decoder column sense_offset read_access"
+   signoff sim benches/crossings.toml $B --corner ss_cold --at vdd=1.08 --at temp=-40 \
+     --samples 0 --schematic -j 3 --out build/crossings/slow_cold
+   signoff sim benches/crossings.toml $B --corner ff_hot --at vdd=1.08 --at temp=125 \
+     --samples 0 --schematic -j 3 --out build/crossings/fast_hot_low
+   signoff sim benches/crossings.toml $B --corner ff_wcs --at vdd=1.08 --at temp=125 \
+     --samples 0 --schematic -j 3 --out build/crossings/ff_wcs
+   signoff sim benches/crossings.toml $B --corner ss_bcs --at vdd=1.08 --at temp=-40 \
+     --samples 0 --schematic -j 3 --out build/crossings/ss_bcs
+
+``benches/crossings.toml`` includes the project's configuration and adds two
+corners: ``ff_wcs`` (ff devices with wcs resistors and capacitors) and
+``ss_bcs`` (ss devices with bcs passives). It is kept out of ``signoff/`` so
+that CI does not run it. With ``--samples 0`` the hold and read margins are
+taken without mismatch, and their 30-sample rows are not judged. The whole set
+took 575 CPU-seconds, about 4.4 minutes on three cores.
+
+The passive corners gave exactly the figures of ``ss_cold`` and ``ff_hot`` at
+the same supply and temperature. The schematic uses no resistor or capacitor
+of the kit (its wire loads are plain R and C elements), so the passive corners
+change nothing there. The table therefore has one column for each device end.
+All figures come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss, 1.08 V, -40 C
+     - ff, 1.08 V, 125 C
+   * - write_margin.write_trip_mv
+     - at least 120 mV
+     - 242.6 mV
+     - 203.7 mV
+   * - hold_margin.hsnm_mv, no mismatch
+     - at least 100 mV (30 samples, not judged)
+     - 362.1 mV
+     - 279.1 mV
+   * - read_margin.rsnm_mv, no mismatch
+     - at least 100 mV (30 samples, not judged)
+     - 347.7 mV
+     - 251.3 mV
+   * - footer.src_far_mv
+     - at most 80 mV
+     - 47.4 mV
+     - 49.7 mV
+   * - idle.src_idle_min_mv and max
+     - 150 to 350 mV
+     - 289.4 mV
+     - 182.5 mV
+   * - idle.footer_off_ratio
+     - at most 0.2
+     - -0.0001
+     - 0.132
+   * - idle.idle_ua
+     - at most 8 uA (ff_hot)
+     - 0.47 nA
+     - 1.34 uA
+   * - idle.retention_ratio
+     - at most 0.30 at 125 C (stretch)
+     - 0.405
+     - 0.230
+   * - idle.unsettled_nodes
+     - 0
+     - 0
+     - 0
+   * - decoder.wrong_rows
+     - 0
+     - 0
+     - 0
+   * - decoder.sl_rise_ns and wl_rise_ns
+     -
+     - 0.78 ns and 0.42 ns
+     - 0.62 ns and 0.38 ns
+   * - column.q_errors
+     - 0
+     - 0
+     - 0
+   * - column.sa_ns
+     -
+     - 0.42 ns
+     - 0.28 ns
+   * - sense_offset.offset_mv
+     - -8 to 8 mV
+     - -1.95 mV
+     - -4.30 mV
+   * - read_access.access_ns
+     - at most 5 ns (stretch 3.5 ns)
+     - 4.15 ns
+     - 3.78 ns
+   * - read_access.split_at_sae_mv
+     - at least 92 mV
+     - 648 mV
+     - 599 mV
+   * - read_access.q_errors
+     - 0
+     - 0
+     - 0
+
+No block stopped working at any crossing, and every row held within its own
+scope. ``signoff sim`` judges every row at the corner it is given, so three
+rows that belong elsewhere were reported as not met, and ``make crossings``
+ends in an error because of them:
+
+- ``read_access_stretch``, a stretch goal, at 4.15 ns slow and 3.78 ns fast
+  against 3.5 ns.
+- ``idle_vs_footers_on``, a stretch goal stated at 125 C, at 0.405 for -40 C.
+  It holds at 125 C (0.230).
+- ``idle_current``, stated at ``ff_hot`` alone, is not measured at -40 C
+  because signoff reads 0.00047 uA as a figure that lost its prefix. The idle
+  current there is 0.47 nA.
+
+Note that the footer ratio is negative at -40 C. The footer's off current is
+below what the solver resolves next to a row leakage of 10 pA, so the ratio
+only has a meaning hot.

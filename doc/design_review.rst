@@ -137,3 +137,82 @@ the benches, *low* costs margin or time.
      - ``read_margin`` and ``footer`` (``src_far_mv``). Once the array is
        drawn its extraction must keep these resistors (pending with the
        drawn array).
+
+Review of the first build
+-------------------------
+
+The first build, all blocks on the schematic with the macro driven by its
+sequencer, was read as a designer reads it at a design review: its netlists,
+its benches and their measures, and the waveforms of a read at ss, 125 C. It
+was also run as a new user would run it, and its transient benches were
+profiled. The findings and what closed them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The bitline split at SAE was about five sigma of the sense
+       amplifier's offset at ss, 1.08 V, 125 C, and no bench saw it, since
+       the transient benches run nominal devices. Once the core was drawn
+       the split there fell to 77 mV, under four sigma.
+     - high
+     - A faster word-line path (wider NAND3 stack, 5.6 um driver PMOS, a
+       stronger WL_EN buffer), bitlines drawn apart to cut their coupling,
+       and a larger latch in the sense amplifier. The phase plan is
+       unchanged.
+     - ``sense_offset`` (30 samples at every corner and both temperatures)
+       with the rows ``sense_offset_sigma`` and ``sense_offset_nominal``,
+       and ``read_access.split_at_sae_mv`` held by ``sense_split``. The
+       trade is in the design notes.
+   * - V2
+     - A transient bench passed when its program did not run: a checkerboard
+       holding only the retention step gave reads=0, writes=0 and
+       bit_errors=0.
+     - high
+     - Each deck states the reads and writes its program must make. The
+       driver counts every bit of a missing access as an error, and
+       ``read_access`` and ``supply_current`` count SAE and WEN pulses and
+       print no figure when they differ. Every stimulus file is a make
+       target and the leaves are netlisted on every build.
+     - ``checkerboard`` and ``full_array`` (``bit_errors``),
+       ``read_access`` (``sense_pulses``, ``write_pulses``) and
+       ``supply_current``.
+   * - V3
+     - Two of the checkerboard's seven reads expected the word that ``q``
+       already held, and the first read checked only the bits that are 1.
+     - medium
+     - Every program's reads are ordered so that each read returns the
+       complement of the word before it, and ``q`` starts opposite to the
+       first word read.
+     - ``tests/test_stimulus.py`` checks that every read flips every bit and
+       that every bit is read both ways.
+   * - V4
+     - CI took 171 CPU-minutes on a clean clone, at least 86 minutes on a
+       2-core machine before the drawn core, the offset bench, the model
+       and the flow.
+     - high
+     - trtol restored and reltol 1e-3 in the whole-macro transients, a
+       shorter checkerboard program, and a larger time step while the clock
+       is stopped, each shown to move no figure by more than a few percent.
+     - The README's CPU table, from the final CI pass.
+   * - V5
+     - The leaf schematics were label grids typed out by two scripts, with
+       no wire.
+     - low
+     - Every leaf is drawn with wires and the scripts are gone. The netlists
+       are the same device for device.
+     - The leaves in ``xschem/``, and the comparison in the design notes.
+   * - V6
+     - Nothing held the write. The long access device meets the long
+       pull-up at sf, where the static write trip was 174 mV at 1.32 V,
+       125 C.
+     - medium
+     - A write-trip bench of the cell at every corner, both temperatures
+       and both supply ends.
+     - ``write_margin`` with the row ``write_trip`` (at least 120 mV).
