@@ -70,16 +70,17 @@ generated: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.
 # catches its own errors and exits 1
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/sram_array.gds
-
-build/layout/sram_array.gds: layout/sram_core.tcl
+# drawn on every build, like the netlists, in about a second
+layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sram_core.tcl \
 	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	@test -s build/layout/sram_cell.gds -a -s build/layout/row_footer.gds -a -s $@
+	@for cell in sram_cell row_footer sram_array; do \
+	  test -s build/layout/$$cell.gds || { echo "no layout of $$cell"; exit 1; }; \
+	done
 
-doc/sram_array_layout.png: build/layout/sram_array.gds layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
+doc/sram_array_layout.png: layout layout/render.py
+	klayout -zz -r layout/render.py -rd gds=build/layout/sram_array.gds -rd png=$@
 
 checkerboard: netlists seq stimuli generated layout
 	signoff sim signoff/menvig.toml checkerboard --corner tt -j 2

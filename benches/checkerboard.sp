@@ -26,10 +26,10 @@ vdrv vdrv 0 {vdd}
 set num_threads=1
 
 * ngspice drops trtol to 1 when an XSPICE device is present; 7 is its usual
-* value. With reltol 1e-3 this halves the run and moves no figure by more
-* than a few percent (design notes, CPU time of the transient benches).
+* value. The read benches also run at reltol 1e-3, which stopped this one on a
+* time step too small as a cell flipped at tt, -40 C, so it stays at 5e-4.
 set xtrtol=7
-option reltol=1e-3
+option reltol=5e-4
 save vdd edge_mark hold_mark load_errors xm.xarr.xr15.src xm.xarr.xr14.src xm.pre_n_15 xm.wen_15
 tran 50p 100.4u 0 1u
 

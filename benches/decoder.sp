@@ -198,7 +198,7 @@ echo "decoder_idle_na = $&idle_na"
 echo "row_unsettled = $&unsettled"
 set half = "$&half"
 
-tran 2p 19n
+tran 10p 19n
 let half = $half
 
 * A failed meas keeps an old value, so every edge is measured into probe

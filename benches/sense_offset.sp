@@ -70,14 +70,14 @@ save sae xcol.sa_out xcol.sa_outb bl blb
 * shell variables. Reading a 1 (OUT high) puts the flip point below the split.
 set lo = -0.1
 set hi = 0.1
-repeat 8
+repeat 7
   let middle = ($lo + $hi)/2
   set middle = $&middle
   alterparam split = $middle
   reset
-  tran 10p 1.4n
-  meas tran out_end find v(xcol.sa_out) at=1.39n
-  meas tran outb_end find v(xcol.sa_outb) at=1.39n
+  tran 10p 1.2n
+  meas tran out_end find v(xcol.sa_out) at=1.19n
+  meas tran outb_end find v(xcol.sa_outb) at=1.19n
   if out_end gt outb_end
     set hi = $middle
   else

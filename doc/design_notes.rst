@@ -121,17 +121,25 @@ CI pass.
 That pass took 171 CPU-minutes, which a 2-core CI machine can't fit into its
 120 minutes once the drawn core, the offset bench and the model are added.
 ngspice drops trtol to 1 whenever an XSPICE device is present, so the
-whole-macro transients now set ``xtrtol=7`` (its usual value) and run at
-reltol 1e-3. We compared the two on ``read_access`` at all ten corner points
-on the schematic: one read took 28 CPU-seconds against 56, the access time
-moved by at most 20 ps (0.5 %) and the split at SAE by at most 10 mV (5 %, at
-ff_hot, 125 C; 4 % at the worst corner, ss_cold, 125 C). The checkerboard now
-makes eight accesses instead of ten (the reads before the retention window
-were dropped, and every read still returns the complement of the word before
-it), and its retention window runs with a maximum step of 1 us. With the
-drawn core a checkerboard run takes about 105 CPU-seconds against 7.7
-minutes. The margin benches sweep in 10 mV steps instead of 5 mV, which moved
-no margin by more than 0.7 mV at tt, ff_hot and fs and halved their runs.
+whole-macro transients now set ``xtrtol=7`` (its usual value), and the read
+benches run at reltol 1e-3. We compared the two on ``read_access`` at all
+ten corner points on the schematic: one read took 28 CPU-seconds against 56,
+the access time moved by at most 20 ps (0.5 %) and the split at SAE by at
+most 10 mV (5 %, at ff_hot, 125 C; 4 % at the worst corner, ss_cold, 125 C).
+At reltol 1e-3 the checkerboard at tt, -40 C stopped on a time step too small
+as a cell flipped in its third access. Tighter reltol (1e-4) ran it but cost
+twice the time, and a 1 Tohm shunt on every node ran it too but pulled the
+cold idle SRC from 288 to 200 mV at ss_cold, so the checkerboard and the full
+array run at reltol 5e-4, which passed all ten checkerboard runs with the
+same SRC levels as 1e-4. The checkerboard now makes eight accesses instead of
+ten (the reads before the retention window were dropped, and every read
+still returns the complement of the word before it), and its retention
+window runs with a maximum step of 1 us. With the drawn core a checkerboard
+run takes about 125 CPU-seconds against 7.7 minutes. The margin benches
+sweep in 10 mV steps instead of 5 mV, which moved no margin by more than
+0.7 mV at tt, ff_hot and fs and halved their runs, and ``decoder`` steps at
+10 ps instead of 2 ps, which moved its delays by under 1 ps at ss_cold and
+took a run from about 70 to 19 CPU-seconds.
 
 Row decoder speed and leakage
 -----------------------------
@@ -229,8 +237,8 @@ project.
 The offset bench ``sense_offset`` now measures it with the real loads: one
 column's periphery with its output latch, 35 fF floating bitlines and SAE
 through the macro's column buffer and the estimated SAE line. The bitlines
-start apart by a split, SAE fires, and a bisection of eight steps over
-+-100 mV finds the split at which the decision flips (0.8 mV resolution).
+start apart by a split, SAE fires, and a bisection of seven steps over
++-100 mV finds the split at which the decision flips (1.6 mV resolution).
 With the latch NMOS at 1.6 x 0.26 um and the latch PMOS at 0.5 x 0.13 um the
 sigma over 30 samples was 11.8 to 15.1 mV, the worst at ff_hot, 125 C.
 Doubling the latch NMOS to 3.2 x 0.26 um and making the PMOS 1.0 x 0.26 um
@@ -427,122 +435,111 @@ Before the corners count as closed, each block's shortest bench is run once
 where the specification's ranges cross: slow devices at -40 C, fast devices
 at 125 C on the low supply, and the passives of one end against the
 transistors of the other. These runs are kept outside CI. ``make crossings``
-runs them on the schematic with these commands:
+runs them, with the drawn core extracted, as:
 
 .. code-block:: sh
 
    B="write_margin hold_margin read_margin footer idle decoder column sense_offset read_access"
    signoff sim benches/crossings.toml $B --corner ss_cold --at vdd=1.08 --at temp=-40 \
-     --samples 0 --schematic -j 3 --out build/crossings/slow_cold
+     --samples 0 -j 2 --out build/crossings/slow_cold
    signoff sim benches/crossings.toml $B --corner ff_hot --at vdd=1.08 --at temp=125 \
-     --samples 0 --schematic -j 3 --out build/crossings/fast_hot_low
+     --samples 0 -j 2 --out build/crossings/fast_hot_low
    signoff sim benches/crossings.toml $B --corner ff_wcs --at vdd=1.08 --at temp=125 \
-     --samples 0 --schematic -j 3 --out build/crossings/ff_wcs
+     --samples 0 -j 2 --out build/crossings/ff_wcs
    signoff sim benches/crossings.toml $B --corner ss_bcs --at vdd=1.08 --at temp=-40 \
-     --samples 0 --schematic -j 3 --out build/crossings/ss_bcs
+     --samples 0 -j 2 --out build/crossings/ss_bcs
 
 ``benches/crossings.toml`` includes the project's configuration and adds two
 corners: ``ff_wcs`` (ff devices with wcs resistors and capacitors) and
 ``ss_bcs`` (ss devices with bcs passives). It is kept out of ``signoff/`` so
 that CI does not run it. With ``--samples 0`` the hold and read margins are
-taken without mismatch, and their 30-sample rows are not judged. The whole set
-took 575 CPU-seconds, about 4.4 minutes on three cores.
-
-The passive corners gave exactly the figures of ``ss_cold`` and ``ff_hot`` at
-the same supply and temperature. The schematic uses no resistor or capacitor
-of the kit (its wire loads are plain R and C elements), so the passive corners
-change nothing there. The table therefore has one column for each device end.
-All figures come from the schematic.
+taken without mismatch. The set below ran at commit a79f0ef and took 11
+CPU-minutes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
+   * - Figure (limit)
      - ss, 1.08 V, -40 C
      - ff, 1.08 V, 125 C
-   * - write_margin.write_trip_mv
-     - at least 120 mV
-     - 242.6 mV
-     - 203.7 mV
-   * - hold_margin.hsnm_mv, no mismatch
-     - at least 100 mV (30 samples, not judged)
-     - 362.1 mV
-     - 279.1 mV
-   * - read_margin.rsnm_mv, no mismatch
-     - at least 100 mV (30 samples, not judged)
-     - 347.7 mV
-     - 251.3 mV
-   * - footer.src_far_mv
-     - at most 80 mV
-     - 47.4 mV
-     - 49.7 mV
-   * - idle.src_idle_min_mv and max
-     - 150 to 350 mV
-     - 289.4 mV
-     - 182.5 mV
-   * - idle.footer_off_ratio
-     - at most 0.2
-     - -0.0001
+     - ff, wcs wires x1.23
+     - ss, bcs wires x0.77
+   * - write_trip_mv (at least 120)
+     - 242.6
+     - 203.7
+     - not run
+     - not run
+   * - hsnm_mv, no mismatch
+     - 362.1
+     - 279.1
+     - not run
+     - not run
+   * - rsnm_mv, no mismatch
+     - 347.7
+     - 251.3
+     - 251.4
+     - 347.8
+   * - footer src_far_mv (at most 80)
+     - 47.4
+     - 49.7
+     - 50.1
+     - 47.0
+   * - footer_off_ratio (at most 0.2)
+     - 0.0001
      - 0.132
-   * - idle.idle_ua
-     - at most 8 uA (ff_hot)
-     - 0.47 nA
-     - 1.34 uA
-   * - idle.retention_ratio
-     - at most 0.30 at 125 C (stretch)
-     - 0.405
-     - 0.230
-   * - idle.unsettled_nodes
-     - 0
-     - 0
-     - 0
-   * - decoder.wrong_rows
-     - 0
-     - 0
-     - 0
-   * - decoder.sl_rise_ns and wl_rise_ns
-     -
-     - 0.78 ns and 0.42 ns
-     - 0.62 ns and 0.38 ns
-   * - column.q_errors
-     - 0
-     - 0
-     - 0
-   * - column.sa_ns
-     -
-     - 0.42 ns
-     - 0.28 ns
-   * - sense_offset.offset_mv
-     - -8 to 8 mV
-     - -1.95 mV
-     - -4.30 mV
-   * - read_access.access_ns
-     - at most 5 ns (stretch 3.5 ns)
-     - 4.15 ns
-     - 3.78 ns
-   * - read_access.split_at_sae_mv
-     - at least 92 mV
-     - 648 mV
-     - 599 mV
-   * - read_access.q_errors
-     - 0
-     - 0
-     - 0
+     - 0.132
+     - 0.0001
+   * - idle src_idle_min_mv (150 to 350)
+     - 288.3
+     - 182.4
+     - not run
+     - not run
+   * - idle_ua
+     - 0.48 nA
+     - 1.44 uA
+     - not run
+     - not run
+   * - decoder wrong_rows (0), sl_glitch_v
+     - 0, 1.11 V
+     - 0, 1.00 V
+     - not run
+     - not run
+   * - column q_errors (0), sa_ns
+     - 0, 0.41 ns
+     - 0, 0.28 ns
+     - not run
+     - not run
+   * - sense_offset offset_mv (-8 to 8)
+     - -2.0
+     - -4.3
+     - not run
+     - not run
+   * - read_access access_ns (at most 5)
+     - 4.14
+     - 3.79
+     - 3.80
+     - 4.13
+   * - read_access split_at_sae_mv (at least 92)
+     - 224.2
+     - 239.2
+     - 238.4
+     - 225.1
 
-No block stopped working at any crossing, and every row held within its own
-scope. ``signoff sim`` judges every row at the corner it is given, so three
-rows that belong elsewhere were reported as not met, and ``make crossings``
-ends in an error because of them:
+No block stopped working and no row missed within its own scope. Two stretch
+rows missed, as they do at the corners: the read access against 3.5 ns, and
+the idle ratio at -40 C (0.42), where that row does not apply. ``idle_current``
+is stated for ff_hot alone and reads as not measured at -40 C, where 0.48 nA
+looks to signoff like a figure that lost its prefix. ``make crossings`` ends
+in an error because ``signoff sim`` judges every row at the corner it is
+given.
 
-- ``read_access_stretch``, a stretch goal, at 4.15 ns slow and 3.78 ns fast
-  against 3.5 ns.
-- ``idle_vs_footers_on``, a stretch goal stated at 125 C, at 0.405 for -40 C.
-  It holds at 125 C (0.230).
-- ``idle_current``, stated at ``ff_hot`` alone, is not measured at -40 C
-  because signoff reads 0.00047 uA as a figure that lost its prefix. The idle
-  current there is 0.47 nA.
-
-Note that the footer ratio is negative at -40 C. The footer's off current is
-below what the solver resolves next to a row leakage of 10 pA, so the ratio
-only has a meaning hot.
+The passive crossings first gave figures equal to those of their device
+corners to the last digit. The benches' wires are plain resistors at the
+kit's typical sheet values and the extracted capacitance has one corner, so
+the res and cap corners reach nothing in them. We ran the word line, source
+line, bitline and macro wires once more with their resistance scaled by the
+kit's high and low sheet values (1.23 and 0.77 of typical) and their
+estimated capacitance by 1.1 and 0.9, on ``footer``, ``read_margin`` and
+``read_access``: the last two columns of the table. They move nothing by more
+than 1 %. The extracted cell capacitance itself was not scaled, so the
+passive crossing of the cells' own wiring is not covered.

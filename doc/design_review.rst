@@ -197,9 +197,11 @@ profiled. The findings and what closed them:
        2-core machine before the drawn core, the offset bench, the model
        and the flow.
      - high
-     - trtol restored and reltol 1e-3 in the whole-macro transients, a
-       shorter checkerboard program, and a larger time step while the clock
-       is stopped, each shown to move no figure by more than a few percent.
+     - trtol restored in the whole-macro transients, reltol 1e-3 in the
+       read benches and 5e-4 in the checkerboard and full array, a shorter
+       checkerboard program, a larger time step while the clock is stopped,
+       and coarser steps in the margin and decoder benches, each shown to
+       move no figure by more than a few percent.
      - The README's CPU table, from the final CI pass.
    * - V5
      - The leaf schematics were label grids typed out by two scripts, with

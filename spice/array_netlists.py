@@ -61,6 +61,16 @@ def ports(prefix, count):
     return " ".join(f"{prefix}{k}" for k in range(count))
 
 
+def array_ports(header):
+    return [header,
+            f".subckt sram_array {ports('BL', CELLS)}",
+            f"+ {ports('BLB', CELLS)}",
+            f"+ {ports('WL', ROWS)}",
+            f"+ {ports('SL', ROWS)}",
+            "+ VDD VSS",
+            ""]
+
+
 def row():
     lines = [ROW_HEADER,
              f".subckt sram_row {ports('BL', CELLS)}",
@@ -101,13 +111,7 @@ def row():
 
 
 def array():
-    lines = [ARRAY_HEADER,
-             f".subckt sram_array {ports('BL', CELLS)}",
-             f"+ {ports('BLB', CELLS)}",
-             f"+ {ports('WL', ROWS)}",
-             f"+ {ports('SL', ROWS)}",
-             "+ VDD VSS",
-             ""]
+    lines = array_ports(ARRAY_HEADER)
     for c in range(CELLS):
         lines.append(f"* column {c}")
         for line in ("bl", "blb"):
@@ -133,13 +137,7 @@ def array():
 
 
 def array_for_lvs():
-    lines = [LVS_HEADER,
-             f".subckt sram_array {ports('BL', CELLS)}",
-             f"+ {ports('BLB', CELLS)}",
-             f"+ {ports('WL', ROWS)}",
-             f"+ {ports('SL', ROWS)}",
-             "+ VDD VSS",
-             ""]
+    lines = array_ports(LVS_HEADER)
     for r in range(ROWS):
         lines.append(f"xf{r} src{r} SL{r} VSS row_footer")
         lines += [f"xc{r}_{c} BL{c} BLB{c} WL{r} src{r} VDD VSS sram_cell" for c in range(CELLS)]
