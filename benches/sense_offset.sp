@@ -12,15 +12,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vdrv vdrv 0 {vdd}
 
-* read levels: precharge off, write driver off
-vhigh high 0 {vdd}
-xdrv_pre pre_n high vdrv vss sg13g2_buf_1
-xdrv_wen wen vss vdrv vss sg13g2_buf_1
-xdrv_d d vss vdrv vss sg13g2_buf_1
-
 * SAE: pin buffer, the macro's column buffer (one inverter, then four in
-* parallel) and 45 um of Metal2 past the other 15 tails, this column last.
-* A segment spans two columns: 2.5 ohm, and 6.8 fF of wire and two tail gates
+* parallel) and 88 um of Metal2 past the other 15 tails, this column last.
+* A segment spans two columns: 4.8 ohm, and 7.7 fF of wire and two tail gates
 * of 1.5 x 0.13 um.
 vsae_in sae_in 0 pwl(0 0 0.1n 0 0.15n {vdd})
 xdrv_sae sae_pin sae_in vdrv vss sg13g2_buf_1
@@ -29,33 +23,35 @@ xsae_2_0 sae_b sae_0 vdd vss inv
 xsae_2_1 sae_b sae_0 vdd vss inv
 xsae_2_2 sae_b sae_0 vdd vss inv
 xsae_2_3 sae_b sae_0 vdd vss inv
-rsae_1 sae_0 sae_1 2.5
-csae_1 sae_1 vss 6.8f
-rsae_2 sae_1 sae_2 2.5
-csae_2 sae_2 vss 6.8f
-rsae_3 sae_2 sae_3 2.5
-csae_3 sae_3 vss 6.8f
-rsae_4 sae_3 sae_4 2.5
-csae_4 sae_4 vss 6.8f
-rsae_5 sae_4 sae_5 2.5
-csae_5 sae_5 vss 6.8f
-rsae_6 sae_5 sae_6 2.5
-csae_6 sae_6 vss 6.8f
-rsae_7 sae_6 sae_7 2.5
-csae_7 sae_7 vss 6.8f
-rsae_8 sae_7 sae 2.5
-csae_8 sae vss 3.4f
+rsae_1 sae_0 sae_1 4.8
+csae_1 sae_1 vss 7.7f
+rsae_2 sae_1 sae_2 4.8
+csae_2 sae_2 vss 7.7f
+rsae_3 sae_2 sae_3 4.8
+csae_3 sae_3 vss 7.7f
+rsae_4 sae_3 sae_4 4.8
+csae_4 sae_4 vss 7.7f
+rsae_5 sae_4 sae_5 4.8
+csae_5 sae_5 vss 7.7f
+rsae_6 sae_5 sae_6 4.8
+csae_6 sae_6 vss 7.7f
+rsae_7 sae_6 sae_7 4.8
+csae_7 sae_7 vss 7.7f
+rsae_8 sae_7 sae 4.8
+csae_8 sae vss 3.9f
 
-* bitlines: 16 rows of Metal2 at 1.3 fF and 16 access drains, about 35 fF
-* each. Nothing drives them once the bench starts.
-cbl bl vss 35f
-cblb blb vss 35f
+* bitlines: 16 extracted cells at about 1.25 fF each (Metal3 and the access
+* drain) and two dummy rows, about 22 fF each. Nothing drives them once the
+* bench starts.
+cbl bl vss 22f
+cblb blb vss 22f
 .ic v(bl)={vdd-max(0,-split)} v(blb)={vdd-max(0,split)}
 
 * the output latch starts holding a 0, as after an earlier read
 .ic v(q)=0
 
-xcol bl blb pre_n wen sae d q vdd vss column
+* held at their read levels from the rails: precharge off, write driver off
+xcol bl blb vdd vss sae vss q vdd vss column
 
 * output wire and the next stage
 rq q q_out 19.8

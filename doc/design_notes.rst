@@ -235,16 +235,19 @@ under the 150 mV split. That run used a stepped-input deck outside the
 project.
 
 The offset bench ``sense_offset`` now measures it with the real loads: one
-column's periphery with its output latch, 35 fF floating bitlines and SAE
-through the macro's column buffer and the estimated SAE line. The bitlines
+column's periphery with its output latch, 22 fF floating bitlines (16
+extracted cells and the two dummy rows) and SAE through the macro's column
+buffer and the estimated 88 um SAE line. The bitlines
 start apart by a split, SAE fires, and a bisection of seven steps over
 +-100 mV finds the split at which the decision flips (1.6 mV resolution).
 With the latch NMOS at 1.6 x 0.26 um and the latch PMOS at 0.5 x 0.13 um the
-sigma over 30 samples was 11.8 to 15.1 mV, the worst at ff_hot, 125 C.
-Doubling the latch NMOS to 3.2 x 0.26 um and making the PMOS 1.0 x 0.26 um
-(four times the area) brought ff_hot, 125 C to 12.3 mV, while a larger input
-pair alone added bitline load for little gain. The latch devices carry no
-bitline load, so we took that change.
+sigma over 30 samples was 11.8 to 15.1 mV, the worst at ff_hot, 125 C
+(schematic, 35 fF bitlines, 45 um SAE line). Doubling the latch NMOS to
+3.2 x 0.26 um and making the PMOS 1.0 x 0.26 um (four times the area) brought
+ff_hot, 125 C to 12.3 mV, while a larger input pair alone added bitline load
+for little gain. The latch devices carry no bitline load, so we took that
+change. With the drawn core's loads the sigma is 10.8 to 12.5 mV over every
+corner and both temperatures, the worst at ff_hot, -40 C.
 
 The bench also shows a systematic offset that depends on what the output
 latch holds: -6.6 mV at ff_hot, 125 C with ``q`` at 0, and +2.7 mV with ``q``
