@@ -1,4 +1,4 @@
-* Menvig column: read 0, write 1, read 1, write 0, read 0 on the far cell
+* Menvig column: read 0, write 1, read 1, write 0, read 0 and 0 again on the far cell
 
 .include spice/column.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,10 +11,10 @@ vdrv vdrv 0 {vdd}
 vddcol vddcol 0 {vdd}
 vsscol vsscol 0 0
 
-* phase timing: 1.25 ns phases, accesses start at 2, 12, 22, 32 and 42 ns
-vpre_in pre_in 0 pwl(0n 0 2n 0 2.05n {vdd} 8.25n {vdd} 8.3n 0 12n 0 12.05n {vdd} 18.25n {vdd} 18.3n 0 22n 0 22.05n {vdd} 28.25n {vdd} 28.3n 0 32n 0 32.05n {vdd} 38.25n {vdd} 38.3n 0 42n 0 42.05n {vdd} 48.25n {vdd} 48.3n 0)
-vwl_in wl_in 0 pwl(0n 0 3.25n 0 3.3n {vdd} 4.5n {vdd} 4.55n 0 13.25n 0 13.3n {vdd} 15.75n {vdd} 15.8n 0 23.25n 0 23.3n {vdd} 24.5n {vdd} 24.55n 0 33.25n 0 33.3n {vdd} 35.75n {vdd} 35.8n 0 43.25n 0 43.3n {vdd} 44.5n {vdd} 44.55n 0)
-vsae_in sae_in 0 pwl(0n 0 4.5n 0 4.55n {vdd} 7.0n {vdd} 7.05n 0 24.5n 0 24.55n {vdd} 27.0n {vdd} 27.05n 0 44.5n 0 44.55n {vdd} 47.0n {vdd} 47.05n 0)
+* phase timing: 1.25 ns phases, accesses start at 2, 12, 22, 32, 42 and 52 ns
+vpre_in pre_in 0 pwl(0n 0 2n 0 2.05n {vdd} 8.25n {vdd} 8.3n 0 12n 0 12.05n {vdd} 18.25n {vdd} 18.3n 0 22n 0 22.05n {vdd} 28.25n {vdd} 28.3n 0 32n 0 32.05n {vdd} 38.25n {vdd} 38.3n 0 42n 0 42.05n {vdd} 48.25n {vdd} 48.3n 0 52n 0 52.05n {vdd} 58.25n {vdd} 58.3n 0)
+vwl_in wl_in 0 pwl(0n 0 3.25n 0 3.3n {vdd} 4.5n {vdd} 4.55n 0 13.25n 0 13.3n {vdd} 15.75n {vdd} 15.8n 0 23.25n 0 23.3n {vdd} 24.5n {vdd} 24.55n 0 33.25n 0 33.3n {vdd} 35.75n {vdd} 35.8n 0 43.25n 0 43.3n {vdd} 44.5n {vdd} 44.55n 0 53.25n 0 53.3n {vdd} 54.5n {vdd} 54.55n 0)
+vsae_in sae_in 0 pwl(0n 0 4.5n 0 4.55n {vdd} 7.0n {vdd} 7.05n 0 24.5n 0 24.55n {vdd} 27.0n {vdd} 27.05n 0 44.5n 0 44.55n {vdd} 47.0n {vdd} 47.05n 0 54.5n 0 54.55n {vdd} 57.0n {vdd} 57.05n 0)
 vwen_in wen_in 0 pwl(0n 0 13.25n 0 13.3n {vdd} 17.0n {vdd} 17.05n 0 33.25n 0 33.3n {vdd} 37.0n {vdd} 37.05n 0)
 vd_in d_in 0 pwl(0n 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0)
 
@@ -24,11 +24,13 @@ xdrv_wen wen wen_in vdrv vss sg13g2_buf_1
 xdrv_sae sae sae_in vdrv vss sg13g2_buf_1
 xdrv_d d d_in vdrv vss sg13g2_buf_1
 
-* word line: driver, 40 um of wire, the other 15 access gates
+* The drawn word line: a 13.6 ohm entry and 16 cells of Metal1 (52.8 ohm in
+* all), loaded by the other 15 cells' access gates and wire, about 9.3 fF
+* each by the extracted cell and the access gate area.
 xdrv_wl wl_drv wl_in vdrv vss sg13g2_buf_2
-cwl_near wl_drv vss 14f
-rwl wl_drv wl 17.6
-cwl_far wl vss 14f
+cwl_near wl_drv vss 70f
+rwl wl_drv wl 52.8
+cwl_far wl vss 70f
 
 xcol bl blb pre_n wen sae d q vddcol vsscol column
 
@@ -37,71 +39,42 @@ rq q q_out 19.8
 cq q_out vss 6.75f
 xload q_load q_out vdrv vss sg13g2_buf_1
 
-* bitlines, 16 cell pitches of Metal2
-rbl0 bl bl0 1.1
-rblb0 blb blb0 1.1
-cbl0 bl0 vss 0.4f
-cblb0 blb0 vss 0.4f
-rbl1 bl0 bl1 1.1
-rblb1 blb0 blb1 1.1
-cbl1 bl1 vss 0.4f
-cblb1 blb1 vss 0.4f
-rbl2 bl1 bl2 1.1
-rblb2 blb1 blb2 1.1
-cbl2 bl2 vss 0.4f
-cblb2 blb2 vss 0.4f
-rbl3 bl2 bl3 1.1
-rblb3 blb2 blb3 1.1
-cbl3 bl3 vss 0.4f
-cblb3 blb3 vss 0.4f
-rbl4 bl3 bl4 1.1
-rblb4 blb3 blb4 1.1
-cbl4 bl4 vss 0.4f
-cblb4 blb4 vss 0.4f
-rbl5 bl4 bl5 1.1
-rblb5 blb4 blb5 1.1
-cbl5 bl5 vss 0.4f
-cblb5 blb5 vss 0.4f
-rbl6 bl5 bl6 1.1
-rblb6 blb5 blb6 1.1
-cbl6 bl6 vss 0.4f
-cblb6 blb6 vss 0.4f
-rbl7 bl6 bl7 1.1
-rblb7 blb6 blb7 1.1
-cbl7 bl7 vss 0.4f
-cblb7 blb7 vss 0.4f
-rbl8 bl7 bl8 1.1
-rblb8 blb7 blb8 1.1
-cbl8 bl8 vss 0.4f
-cblb8 blb8 vss 0.4f
-rbl9 bl8 bl9 1.1
-rblb9 blb8 blb9 1.1
-cbl9 bl9 vss 0.4f
-cblb9 blb9 vss 0.4f
-rbl10 bl9 bl10 1.1
-rblb10 blb9 blb10 1.1
-cbl10 bl10 vss 0.4f
-cblb10 blb10 vss 0.4f
-rbl11 bl10 bl11 1.1
-rblb11 blb10 blb11 1.1
-cbl11 bl11 vss 0.4f
-cblb11 blb11 vss 0.4f
-rbl12 bl11 bl12 1.1
-rblb12 blb11 blb12 1.1
-cbl12 bl12 vss 0.4f
-cblb12 blb12 vss 0.4f
-rbl13 bl12 bl13 1.1
-rblb13 blb12 blb13 1.1
-cbl13 bl13 vss 0.4f
-cblb13 blb13 vss 0.4f
-rbl14 bl13 bl14 1.1
-rblb14 blb13 blb14 1.1
-cbl14 bl14 vss 0.4f
-cblb14 blb14 vss 0.4f
-rbl15 bl14 bl15 1.1
-rblb15 blb14 blb15 1.1
-cbl15 bl15 vss 0.4f
-cblb15 blb15 vss 0.4f
+* bitlines: 16 rows of Metal3 at 1.66 ohm; the extracted cells carry their
+* wire capacitance, and the far dummy row adds 1.0 fF
+cbl_end bl15 vss 1.0f
+cblb_end blb15 vss 1.0f
+rbl0 bl bl0 1.66
+rblb0 blb blb0 1.66
+rbl1 bl0 bl1 1.66
+rblb1 blb0 blb1 1.66
+rbl2 bl1 bl2 1.66
+rblb2 blb1 blb2 1.66
+rbl3 bl2 bl3 1.66
+rblb3 blb2 blb3 1.66
+rbl4 bl3 bl4 1.66
+rblb4 blb3 blb4 1.66
+rbl5 bl4 bl5 1.66
+rblb5 blb4 blb5 1.66
+rbl6 bl5 bl6 1.66
+rblb6 blb5 blb6 1.66
+rbl7 bl6 bl7 1.66
+rblb7 blb6 blb7 1.66
+rbl8 bl7 bl8 1.66
+rblb8 blb7 blb8 1.66
+rbl9 bl8 bl9 1.66
+rblb9 blb8 blb9 1.66
+rbl10 bl9 bl10 1.66
+rblb10 blb9 blb10 1.66
+rbl11 bl10 bl11 1.66
+rblb11 blb10 blb11 1.66
+rbl12 bl11 bl12 1.66
+rblb12 blb11 blb12 1.66
+rbl13 bl12 bl13 1.66
+rblb13 blb12 blb13 1.66
+rbl14 bl13 bl14 1.66
+rblb14 blb13 blb14 1.66
+rbl15 bl14 bl15 1.66
+rblb15 blb14 blb15 1.66
 
 * array, far cell under test, sources on VSS as with the footer closed
 xc0 bl0 blb0 vss vss vdd vss sram_cell
@@ -167,7 +140,7 @@ else
 end
 
 save v(bl) v(blb) v(bl15) v(blb15) v(q) v(sae) v(pre_n) v(xc15.q) v(xc15.qb)
-tran 5p 50n
+tran 5p 60n
 let supply = $supply_level
 let half = supply/2
 
@@ -213,7 +186,12 @@ foreach k 0 1 2
     echo "column: read at $&t0 s has no valid SAE edge or output crossing"
   end
 end
-print q_errors
+* The read at 52 ns returns the 0 that q already holds. While the sense
+* amplifier resolves, both of its outputs dip, and the latch must not move.
+meas tran q_repeat_peak max v(q) from=52n to=59.9n
+let q_errors = q_errors + (q_repeat_peak gt 0.1*supply)
+let repeat_peak_mv = 1000*q_repeat_peak
+print q_errors repeat_peak_mv
 if valid
   print sa_ns split_mv
 end

@@ -14,56 +14,56 @@ rwl wl_drv wl 300
 vpre pre_drv 0 0
 rpre pre_drv pre_n 300
 
-* precharge and 40 um bitlines
+* precharge and the drawn bitlines
 vpchg pchg 0 {vdd}
 xpre0 bp0 bbp0 pre_n pchg precharge
-rbw0 bp0 bl0 17.6
-rbbw0 bbp0 blb0 17.6
+rbw0 bp0 bl0 28.2
+rbbw0 bbp0 blb0 28.2
 xpre1 bp1 bbp1 pre_n pchg precharge
-rbw1 bp1 bl1 17.6
-rbbw1 bbp1 blb1 17.6
+rbw1 bp1 bl1 28.2
+rbbw1 bbp1 blb1 28.2
 xpre2 bp2 bbp2 pre_n pchg precharge
-rbw2 bp2 bl2 17.6
-rbbw2 bbp2 blb2 17.6
+rbw2 bp2 bl2 28.2
+rbbw2 bbp2 blb2 28.2
 xpre3 bp3 bbp3 pre_n pchg precharge
-rbw3 bp3 bl3 17.6
-rbbw3 bbp3 blb3 17.6
+rbw3 bp3 bl3 28.2
+rbbw3 bbp3 blb3 28.2
 xpre4 bp4 bbp4 pre_n pchg precharge
-rbw4 bp4 bl4 17.6
-rbbw4 bbp4 blb4 17.6
+rbw4 bp4 bl4 28.2
+rbbw4 bbp4 blb4 28.2
 xpre5 bp5 bbp5 pre_n pchg precharge
-rbw5 bp5 bl5 17.6
-rbbw5 bbp5 blb5 17.6
+rbw5 bp5 bl5 28.2
+rbbw5 bbp5 blb5 28.2
 xpre6 bp6 bbp6 pre_n pchg precharge
-rbw6 bp6 bl6 17.6
-rbbw6 bbp6 blb6 17.6
+rbw6 bp6 bl6 28.2
+rbbw6 bbp6 blb6 28.2
 xpre7 bp7 bbp7 pre_n pchg precharge
-rbw7 bp7 bl7 17.6
-rbbw7 bbp7 blb7 17.6
+rbw7 bp7 bl7 28.2
+rbbw7 bbp7 blb7 28.2
 xpre8 bp8 bbp8 pre_n pchg precharge
-rbw8 bp8 bl8 17.6
-rbbw8 bbp8 blb8 17.6
+rbw8 bp8 bl8 28.2
+rbbw8 bbp8 blb8 28.2
 xpre9 bp9 bbp9 pre_n pchg precharge
-rbw9 bp9 bl9 17.6
-rbbw9 bbp9 blb9 17.6
+rbw9 bp9 bl9 28.2
+rbbw9 bbp9 blb9 28.2
 xpre10 bp10 bbp10 pre_n pchg precharge
-rbw10 bp10 bl10 17.6
-rbbw10 bbp10 blb10 17.6
+rbw10 bp10 bl10 28.2
+rbbw10 bbp10 blb10 28.2
 xpre11 bp11 bbp11 pre_n pchg precharge
-rbw11 bp11 bl11 17.6
-rbbw11 bbp11 blb11 17.6
+rbw11 bp11 bl11 28.2
+rbbw11 bbp11 blb11 28.2
 xpre12 bp12 bbp12 pre_n pchg precharge
-rbw12 bp12 bl12 17.6
-rbbw12 bbp12 blb12 17.6
+rbw12 bp12 bl12 28.2
+rbbw12 bbp12 blb12 28.2
 xpre13 bp13 bbp13 pre_n pchg precharge
-rbw13 bp13 bl13 17.6
-rbbw13 bbp13 blb13 17.6
+rbw13 bp13 bl13 28.2
+rbbw13 bbp13 blb13 28.2
 xpre14 bp14 bbp14 pre_n pchg precharge
-rbw14 bp14 bl14 17.6
-rbbw14 bbp14 blb14 17.6
+rbw14 bp14 bl14 28.2
+rbbw14 bbp14 blb14 28.2
 xpre15 bp15 bbp15 pre_n pchg precharge
-rbw15 bp15 bl15 17.6
-rbbw15 bbp15 blb15 17.6
+rbw15 bp15 bl15 28.2
+rbbw15 bbp15 blb15 28.2
 
 xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15

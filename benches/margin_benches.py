@@ -9,12 +9,17 @@ ROW = ("xrow " + " ".join(f"bl{c}" for c in range(N)) + "\n+ " + " ".join(f"blb{
 LINE = ["xrow.src"] + [f"xrow.src_l{k}" for k in range(1, N)]
 
 
+# the drawn bitline from the precharge to the far row: a dummy row and 16
+# rows of Metal3 at 1.66 ohm
+BITLINE_OHM = 28.2
+
+
 def bitlines(comment):
     out = [comment, "vpchg pchg 0 {vdd}"]
     for c in range(N):
         out.append(f"xpre{c} bp{c} bbp{c} pre_n pchg precharge")
-        out.append(f"rbw{c} bp{c} bl{c} 17.6")
-        out.append(f"rbbw{c} bbp{c} blb{c} 17.6")
+        out.append(f"rbw{c} bp{c} bl{c} {BITLINE_OHM}")
+        out.append(f"rbbw{c} bbp{c} blb{c} {BITLINE_OHM}")
     return "\n".join(out) + "\n"
 
 
@@ -116,7 +121,7 @@ rwl wl_drv wl 300
 vpre pre_drv 0 0
 rpre pre_drv pre_n 300
 
-{row_deck("* precharge and 40 um bitlines")}
+{row_deck("* precharge and the drawn bitlines")}
 * retention point of the whole row
 op
 {SETTLE}let src_mv = 1000 * v(xrow.src)
@@ -156,7 +161,7 @@ rwl wl_drv wl 300
 vpre pre_drv 0 0
 rpre pre_drv pre_n 300
 
-{row_deck("* precharge and 40 um bitlines, the row read sits farthest")}
+{row_deck("* precharge and the drawn bitlines, the row read sits farthest")}
 * full row read
 op
 {SETTLE}let src_mv = 1000 * v(xrow.src)

@@ -252,7 +252,17 @@ corner and both temperatures, the worst at ff_hot, -40 C.
 The bench also shows a systematic offset that depends on what the output
 latch holds: -6.6 mV at ff_hot, 125 C with ``q`` at 0, and +2.7 mV with ``q``
 at 1, because the latch's input devices load OUT and OUTB differently in each
-state. The bench starts with ``q`` at 0, the worse state. The rows hold the
+state. The bench starts with ``q`` at 0, the worse state.
+
+Near the flip point the decision is slow. At ss_cold, 125 C with the bitlines
+8 mV from the flip, OUT and OUTB both fall to about 0.4 V and are only 0.1 V
+apart at the end of the run, 0.6 ns after SAE, though the gap grows steadily
+and keeps its sign. The bench takes that sign as the decision. In the macro
+at the same corner, with 145 mV of split, the winning output dips to 0.73 V
+before it recovers. Every read of the checkerboard now changes ``q``, so a
+read that returns the value ``q`` already holds is covered by ``column``
+alone: its last read repeats a 0, and ``q`` peaks at 5 to 26 mV over the
+five corners. The rows hold the
 sigma at 14 mV and the systematic part within 8 mV, and the split at SAE at
 92 mV or more, which is six sigma plus the systematic part.
 
@@ -366,6 +376,13 @@ The first draw ran the bitline jog as tall as the via pads, 0.215 um from
 the 2.24 um source line over a 1.3 um run. The kit's DRC deck passed it, but
 our own wide-line script flagged 256 places under the 0.24 um that a wide
 Metal2 line needs. The jog is now a narrower strap between the two pads.
+
+The benches of single rows and columns took the drawn lines too. ``footer``
+and the margin benches reach the precharge through the bitline of the far
+row (28.2 ohm). ``column`` has the drawn bitline (1.66 ohm a row, the cells'
+own wire capacitance) and the drawn word line (52.8 ohm, 70 fF at each end
+for the other 15 cells); its old 0.4 fF a row would have counted the wire
+twice.
 
 The footer's off current was read from its device by name, which the
 extracted leaf renumbers. ``footer`` now forces a second footer and clamp to

@@ -57,8 +57,9 @@ the benches, *low* costs margin or time.
      - Footer sized for off current against on conductance, and held to
        20% of the row's leakage at the idle SRC level.
      - ``idle`` prints ``src_idle_mv`` (with the lowest and highest row) and
-       ``footer_off_ratio`` at every corner. Project rows hold the ratio at
-       0.2 and the level between 150 and 350 mV.
+       ``footer`` prints ``footer_off_ratio``, both at every corner and both
+       temperatures. Project rows hold the ratio at 0.2 and the level between
+       150 and 350 mV.
    * - R5
      - A failed operating point becomes a transient one and can leave a latch
        or a cell at mid-rail, which both spoils the idle current and hides a
@@ -116,8 +117,8 @@ the benches, *low* costs margin or time.
      - The harness takes its delays from ``sg13g2_dfrbp_1`` at
        1.08 V 125 C. Every register of ``menvig_seq`` has a reset, but the
        reset test in Icarus is not built yet (pending). The CPU time of each
-       bench at tt is in the README. The drawn array and its analog
-       configuration are not built yet (pending).
+       bench in the final CI pass is in the README. The drawn array passes
+       DRC and LVS in ``signoff/sram_array.toml``.
    * - S1
      - The hold margin took SRC at a nominal level. The clamp works below
        threshold, so a 2.3 sigma clamp raises SRC by about 64 mV and costs
@@ -134,9 +135,10 @@ the benches, *low* costs margin or time.
      - high
      - The row carries estimated SRC and VSS return resistance from kit sheet
        and via values, and the margin is taken at every cell of the row.
-     - ``read_margin`` and ``footer`` (``src_far_mv``). Once the array is
-       drawn its extraction must keep these resistors (pending with the
-       drawn array).
+     - ``read_margin`` and ``footer`` (``src_far_mv``). The extraction is
+       capacitance only, so ``spice/array_netlists.py`` keeps these
+       resistors, now from the drawn widths (0.19 ohm a cell on a 2.24 um
+       Metal2 source line, 9.1 ohm taps).
 
 Review of the first build
 -------------------------

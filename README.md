@@ -76,9 +76,9 @@ back at 100 MHz). That edge is the access edge, phase 0.
 
 | Signal | Requirement |
 |---|---|
-| `req`, `we`, `addr`, `din` | stable from the falling `clk` edge before the access edge to the falling edge after it (625 ps each side) |
+| `req`, `we`, `addr`, `din` | the benches change them on the falling `clk` edge before the access edge and hold them to the falling edge after it (625 ps each side); the sequencer's own setup and hold come from its flow, which is not built yet |
 | `q` after a read | valid at most 5 ns after the access edge (4.18 ns at worst, run F) |
-| `q` held | until 3.5 ns after the next read's access edge at the earliest (3.76 ns is the fastest read, run F); a write leaves `q` as it was |
+| `q` held | until the next read's output latch captures; the fastest read in run F crosses half supply 3.76 ns after its access edge, and a write leaves `q` as it was |
 | next access | on the eighth edge after the access edge, or later |
 
 | Phase | Read | Write |
