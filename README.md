@@ -157,7 +157,7 @@ drawn core's bitline and SAE loads. The core's area is 6510 um2 (95.6 x
 
 | Run | Command |
 |---|---|
-| F | `.ci/run` (that is, `make test`) on a clean clone of bf5d885 with an empty `HOME`, on eight cores: menvig ended SIGNOFF OPEN (21 of 26 spec items met, the 5 others pending), sram_array SIGNOFF PASS, both planted faults caught |
+| F | `.ci/run` (that is, `make test`) on a clean clone of fc8468f with an empty `HOME`, on eight cores: menvig ended SIGNOFF OPEN (21 of 26 spec items met, the 5 others pending), sram_array SIGNOFF PASS, both planted faults caught |
 | C | `make crossings` at a79f0ef, outside CI (design notes, "Corner crossings") |
 | M | `make` on a clean clone of bf5d885 with an empty `HOME`, on two cores |
 
@@ -179,7 +179,7 @@ lines are signoff's rows for the checkerboard at -40 and 125 C, such as
 says schematic because the periphery has no layout yet), and it writes the
 table of figures to `build/signoff/menvig.sim.checkerboard/spec/table.md`,
 with the values in `values.csv` beside it. `make test` takes about 16
-minutes on eight cores and 87 CPU-minutes in all (run F). Its last line for
+minutes on eight cores and 84 CPU-minutes in all (run F). Its last line for
 each configuration is signoff's verdict: only `SIGNOFF PASS` is signed off,
 and `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
@@ -207,9 +207,9 @@ and holds each figure to its limit.
 
 ## CPU time
 
-Run F took 86.7 CPU-minutes in all (user and system time of `.ci/run` and
-everything it started) and 16.4 minutes on eight cores. Its longest run, the
-full array, took 13.1 minutes. Each figure below is the mean time of one run
+Run F took 84.1 CPU-minutes in all (user and system time of `.ci/run` and
+everything it started) and 16.5 minutes on eight cores. Its longest run, the
+full array, took 13.2 minutes. Each figure below is the mean time of one run
 in run F, from the start of its deck to its last output, which for one
 ngspice thread is close to its CPU time. With eight runs at a time on eight
 cores a run takes 5 to 15% longer than alone. The planted faults rerun
@@ -217,18 +217,18 @@ cores a run takes 5 to 15% longer than alone. The planted faults rerun
 
 | Configuration | Bench or check | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|---|
-| menvig | checkerboard | 10 | 142 s | F |
-| menvig | full_array | 1 | 13.1 min | F |
-| menvig | read_access | 10 | 32 s | F |
-| menvig | supply_current | 1 | 3.5 min | F |
-| menvig | idle | 11 | 37 s | F |
-| menvig | decoder | 5 | 21 s | F |
+| menvig | checkerboard | 10 | 135 s | F |
+| menvig | full_array | 1 | 13.2 min | F |
+| menvig | read_access | 10 | 33 s | F |
+| menvig | supply_current | 1 | 3.3 min | F |
+| menvig | idle | 11 | 31 s | F |
+| menvig | decoder | 5 | 18 s | F |
 | menvig | column | 5, and 5 more under the planted fault | 23 s | F |
 | menvig | footer | 10 | 0.6 s | F |
-| menvig | write_margin | 20 | 0.3 s | F |
-| menvig | hold_margin | 300 | 1.6 s | F |
-| menvig | read_margin | 300 | 1.5 s | F |
+| menvig | write_margin | 20 | 0.4 s | F |
+| menvig | hold_margin | 300 | 1.5 s | F |
+| menvig | read_margin | 300 | 1.4 s | F |
 | menvig | sense_offset | 310 | 2.3 s | F |
-| sram_array | DRC, LVS and extraction of three cells | 1 | 24 s | F |
-| sram_array | array_retention | 5 | 11 s | F |
-| sram_array | layout_rules | 1 | 5 s | F |
+| sram_array | DRC, LVS and extraction of three cells | 1 | 25 s | F |
+| sram_array | array_retention | 5 | 14 s | F |
+| sram_array | layout_rules | 1 | 4 s | F |
