@@ -52,8 +52,11 @@ $(STIMULI) &: menvig/stimulus.py
 # regular netlists and benches are typed out by scripts; this
 # keeps each in step with its script
 generated: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py \
-  spice/row_decoder.py
-	@mkdir -p build/spice build/margin
+  spice/row_decoder.py benches/model_benches.py
+	@mkdir -p build/spice build/margin build/model_benches
+	$(PYTHON) benches/model_benches.py build/model_benches
+	cmp build/model_benches/model_blocks.sp benches/model_blocks.sp
+	cmp build/model_benches/model_read.sp benches/model_read.sp
 	$(PYTHON) benches/margin_benches.py build/margin
 	$(PYTHON) spice/row_decoder.py build/spice/row_decoder.sp
 	cmp build/spice/row_decoder.sp spice/row_decoder.sp

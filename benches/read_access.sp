@@ -31,6 +31,9 @@ option reltol=1e-3
 save vdd edge_mark xm.wen_15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xm.xarr.xr15.wl15 xm.xarr.xr15.src_far xm.sae_15 xm.bl14 xm.blb14 xm.bl15 xm.blb15
 tran 20p 20n 0 0.2n
 
+* waveforms of the far column's read, for the datasheet
+wrdata read_wave.dat v(edge_mark) v(xm.xarr.xr15.wl15) v(xm.xarr.xr15.src_far) v(xm.sae_15) v(xm.bl15) v(xm.blb15) v(q15)
+
 let supply = v(vdd)[0]
 let half = supply/2
 * the marker leaves the sequencer model 398 ps after the clock edge and

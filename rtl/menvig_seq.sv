@@ -24,21 +24,25 @@ module menvig_seq (
 
   logic [2:0] phase;
   logic       we_q;
+  logic       ready;  // registered (!busy || phase == 7): a request starts
+                      // through one gate, not through a phase compare
 
-  // next state
+  // A request starts an access only when the last one is in its final phase
+  // or there is none, and in those phases the word line, write and sense
+  // phases are all off. So the next value of those outputs follows from the
+  // registers alone, and only busy, phase, the select line, precharge and
+  // the captured inputs wait for req: the input path is one gate and a mux
+  // long at 800 MHz.
   logic       start;
-  logic       busy_next;
-  logic [2:0] phase_next;
-  logic       write_next;
+  logic       going;  // the access goes on to the next phase
 
-  assign start      = req && (!busy || phase == 3'd7);
-  assign busy_next  = start || (busy && phase != 3'd7);
-  assign phase_next = start ? 3'd0 : phase + 3'd1;
-  assign write_next = start ? we : we_q;
+  assign start = req && ready;
+  assign going = busy && phase != 3'd7;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy   <= 1'b0;
+      ready  <= 1'b1;
       phase  <= 3'd0;
       we_q   <= 1'b0;
       a_q    <= 4'd0;
@@ -49,8 +53,9 @@ module menvig_seq (
       wen    <= 1'b0;
       sae    <= 1'b0;
     end else begin
-      busy  <= busy_next;
-      phase <= busy_next ? phase_next : 3'd0;
+      busy  <= start || going;
+      ready <= !start && (!going || phase == 3'd6);
+      phase <= (start || !going) ? 3'd0 : phase + 3'd1;
 
       if (start) begin
         we_q <= we;
@@ -58,12 +63,14 @@ module menvig_seq (
         d_q  <= din;
       end
 
-      // phase table
-      sel_en <= busy_next && phase_next <= 3'd4;
-      pre_n  <= busy_next && phase_next <= 3'd4;
-      wl_en  <= busy_next && (phase_next == 3'd1 || (write_next && phase_next == 3'd2));
-      wen    <= busy_next && write_next && phase_next >= 3'd1 && phase_next <= 3'd3;
-      sae    <= busy_next && !write_next && phase_next >= 3'd2 && phase_next <= 3'd3;
+      // phase table, by the phase that comes next: 0 to 4 the select line on
+      // and precharge off, 1 the word line (1 and 2 on a write), 1 to 3 the
+      // write drivers, 2 and 3 the sense amplifiers
+      sel_en <= start || (going && phase <= 3'd3);
+      pre_n  <= start || (going && phase <= 3'd3);
+      wl_en  <= going && (phase == 3'd0 || (we_q && phase == 3'd1));
+      wen    <= going && we_q && phase <= 3'd2;
+      sae    <= going && !we_q && (phase == 3'd1 || phase == 3'd2);
     end
   end
 

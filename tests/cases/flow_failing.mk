@@ -1,0 +1,3 @@
+finish:
+	@echo placement stopped with an error
+	@exit 3
