@@ -563,3 +563,58 @@ estimated capacitance by 1.1 and 0.9, on ``footer``, ``read_margin`` and
 ``read_access``: the last two columns of the table. They move nothing by more
 than 1 %. The extracted cell capacitance itself was not scaled, so the
 passive crossing of the cells' own wiring is not covered.
+
+Real-number model
+-----------------
+
+The model (``model/menvig_model.sv``) sums the idle current of its blocks,
+each tabulated over 1.08, 1.20 and 1.32 V and -40 to 125 C, and chains the
+delays of the read path. The ``model`` bench makes every table at the corner
+it runs: ``benches/model_blocks.sp`` for the leakage of a row, its footer,
+the decoder, a column and the pin buffers, ``benches/model_hold.sp`` for the
+cell's hold margin at each grid point, and ``benches/model_read.sp`` for the
+delays of the far cell's read. It then runs the whole macro's idle deck and
+compares.
+
+The first runs missed the 25 % limit at three corners (tt 44 %, ss_cold
+133 %, sf 208 %; ff_hot 2.0 % and fs 0.5 %). We put 0 V sources into a copy
+of the macro between its supply and each block and read their currents at
+tt. The decoder, the columns and the buffers agreed with their block runs
+within 3 %, but the array drew 5.14 nA where 16 row runs gave 9.68 nA. The
+row bench fed its bitlines through 16 precharge devices from the same source
+whose current it counted, so the gate current of those devices (0.28 nA a
+row at tt) was counted in every row and again in the column runs. It grows
+little with temperature, so it dominated the cold corners. The row bench now
+holds its bitlines at the supply through their wires alone and counts only
+what the access devices draw. The error is below 0.1 % at every corner (one
+``signoff sim ... model`` run per corner, schematic with the extracted cell
+and footer).
+
+Two traps cost time while the bench was built. A ``.nodeset`` does not
+survive a ``dc`` sweep in ngspice, so the cells' states are set by pulls that
+the sweep of ``vset`` takes away, as in the idle deck, and the temperature is
+swept outside them. In the read deck only the high storage nodes get an
+``.ic``: a low node held at 0 V at the start would pull the row's SRC down
+from its idle level.
+
+A late bitline split used to stop the model bench with a failed ``meas``.
+It now stands at the end of the run, so the split counts as late, and the
+model's read of the far word is a figure (``model_read_errors``) rather than
+an exit. A word-line driver with the select-line driver's 0.8 um pull-up,
+which is the planted circuit fault, gives 16 wrong bits at ss_cold, and
+0.10 ns of split before SAE at tt against 0.71 ns.
+
+Sequencer setup at 800 MHz
+--------------------------
+
+The first flow run of ``menvig_seq`` missed setup by 0.228 ns at the slow
+corner. ``req`` went through the compare of ``phase`` with 7, then through
+the next-state logic of every phase output and the enables of ``a_q`` and
+``d_q``. A registered ``ready`` (``!busy`` or the last phase, one cycle
+ahead) took the compare off the path and left -0.052 ns. The phase table was
+then written from the registers alone: a request can only start when the
+word line, write and sense phases are all off, so only ``busy``, ``phase``,
+``sel_en``, ``pre_n`` and the captured inputs depend on ``req``. Setup slack
+is now +0.056 ns (``ready`` through the enable of ``d_q``) and hold slack
+0.177 ns, from ``python3 flow/run_flow.py``. The sequencer's bench gave no
+failure before and after both changes.

@@ -229,6 +229,14 @@ def compose(deck, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+def first_point(deck):
+    """The idle deck up to its second operating point, with every footer on, which the model needs not."""
+    head, marker, _ = deck.partition("\n* every footer on\n")
+    if not marker or ".control" not in head:
+        raise BenchError("idle.sp: can't find where its second operating point starts")
+    return head + "\n.endc\n\n.end\n"
+
+
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -310,7 +318,8 @@ def main():
         hold = hold_margins(folder, grid)
         delays = read_delays(parse_edges(ngspice(folder, "model_read",
                                                  compose("benches/model_read.sp", header, netlist))))
-        macro_ua = parse_print(ngspice(folder, "macro_idle", compose("benches/idle.sp", header, netlist)),
+        macro_ua = parse_print(ngspice(folder, "macro_idle",
+                                       first_point(compose("benches/idle.sp", header, netlist))),
                                "idle_ua")
 
         (folder / "model.params").write_text(params_text(grid, hold, delays, supply, temp))

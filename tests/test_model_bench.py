@@ -148,3 +148,12 @@ def test_grid_point():
     assert mb.grid_point(1.08, -40.0) == (0, 0)
     with pytest.raises(mb.BenchError):
         mb.grid_point(1.25, 25.0)
+
+
+def test_first_point():
+    deck = "* idle\nv1 a 0 1\n.control\nop\nprint x\n\n* every footer on\nalterparam f=1\n.endc\n.end\n"
+    cut = mb.first_point(deck)
+    assert "alterparam" not in cut and "print x" in cut
+    assert cut.endswith(".endc\n\n.end\n")
+    with pytest.raises(mb.BenchError):
+        mb.first_point(deck.replace("* every footer on", "* footers"))
