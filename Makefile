@@ -6,6 +6,10 @@ ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc),)
 $(error the IHP SG13G2 PDK is not under PDK_ROOT=$(PDK_ROOT); set PDK_ROOT to the folder that holds ihp-sg13g2)
 endif
 
+# the OpenROAD flow that sequencer_flow runs
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
 # xschem quits with no netlist when HOME is unset, unwritable or has no .xschem folder
 ifeq ($(shell test -n "$$HOME" -a -w "$$HOME" && echo ok),)
 HOME := $(CURDIR)/build/home

@@ -87,7 +87,9 @@ the benches, *low* costs margin or time.
        after ``wen`` falls.
      - ``checkerboard`` and ``supply_current`` print
        ``wen_pre_overlap_points`` at the last column; a project row holds it
-       at zero. The sequencer's own bench is not built yet (pending).
+       at zero. ``sequencer_bench`` checks at every clock edge that ``wen``
+       is never high while ``pre_n`` is low, over directed and random
+       accesses.
    * - R8
      - The first idle budget was off by more than ten times, and ignored the
        periphery that sets the footers-on ratio.
@@ -95,7 +97,9 @@ the benches, *low* costs margin or time.
      - Budget rewritten from kit figures, with long-channel cell pull-ups and
        stacked or long driver PMOS.
      - ``idle`` prints ``idle_ua`` and ``retention_ratio`` at every corner.
-       The split by block for the datasheet is not made yet.
+       The ``model`` bench splits it by block at each corner, and the
+       datasheet's error budget gives the split at ff_hot against the whole
+       macro.
    * - R9
      - The footer was sized for half a row's read current, so SRC rose past
        what the read margin allows.
@@ -115,8 +119,9 @@ the benches, *low* costs margin or time.
      - Bridge delay from the kit's slow Liberty, every register reset,
        benches that start from retention, and short transients.
      - The harness takes its delays from ``sg13g2_dfrbp_1`` at
-       1.08 V 125 C. Every register of ``menvig_seq`` has a reset, but the
-       reset test in Icarus is not built yet (pending). The CPU time of each
+       1.08 V 125 C. Every register of ``menvig_seq`` has a reset, and the
+       reset test of ``sequencer_bench`` asserts reset in the middle of
+       accesses and fails on any unknown output. The CPU time of each
        bench in the final CI pass is in the README. The drawn array passes
        DRC and LVS in ``signoff/sram_array.toml``.
    * - S1
