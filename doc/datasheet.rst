@@ -1,0 +1,381 @@
+Menvig datasheet
+================
+
+Menvig is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2, built
+for the scratchpad of an edge-inference accelerator. It is idle nearly all
+the time, so its main figure is the current it draws while every bit is
+retained. Each row's cell sources share a source line (SRC). In idle a
+diode-connected clamp lets SRC float up to about 0.2 to 0.3 V, which cuts
+the cells' leakage, and for an access the row's select line closes a footer
+that pulls SRC to VSS one phase before the word line rises. The access
+sequencer ``menvig_seq`` runs the eight phases of a 100 MHz access from an
+800 MHz clock.
+
+Figures come from three sources, named in every table: *extracted* (the
+drawn bit cell and footer extracted, the periphery as schematic with
+estimated wire loads), *schematic* (netlisted leaves and hand-written levels
+above) and *model* (``model/menvig_model.sv``, with its parameters from block
+runs at the same corner). The runs are listed at the end.
+
+Error budget
+------------
+
+Read access
+~~~~~~~~~~~
+
+The slowest read is at ss_cold on 1.08 V and 125 C. The sense amplifiers
+fire on the phase-2 edge, so the access time is the SAE path and the word
+line only has to split the bitlines before SAE arrives. Each step below is a
+delay of the ``model`` bench's read run at that point (run B), from the
+block's input edge to its output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Step
+     - ns
+   * - Access edge to the sequencer's SAE register output (two phases and
+       the register's clock-to-output from the kit's slow Liberty)
+     - 2.898
+   * - Kit buffer (``sg13g2_buf_1``) driving the SAE pin
+     - 0.188
+   * - Macro's SAE buffer
+     - 0.453
+   * - SAE wire to the last column
+     - 0.002
+   * - Sense amplifier and output latch
+     - 0.589
+   * - Output wire to the pin
+     - 0.000
+   * - **Sum of the blocks** (the model's access time)
+     - **4.131**
+   * - Whole macro, ``read_access`` (run F2, extracted)
+     - 4.185
+   * - Difference, whole macro less the blocks
+     - 0.054 (1.3 %)
+
+The block run has one column, with the other columns' precharge and sense
+amplifiers as loads on the control lines, and 160 ps ramps in place of the
+sequencer's registers. The whole macro has all 16 columns and the d_cosim
+bridges. The 0.054 ns was not split further.
+
+The word line and the split, in the same run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Step
+     - ns
+   * - Access edge to the sequencer's WL_EN output (one phase and
+       clock-to-output)
+     - 1.648
+   * - Kit buffer driving the WL_EN pin
+     - 0.197
+   * - Macro's WL_EN buffer
+     - 0.259
+   * - Decoder and word-line driver
+     - 0.480
+   * - Word line to the far cell
+     - 0.002
+   * - Far word line at half VDD to a 92 mV bitline split
+     - 0.673
+   * - Split ready, from the access edge
+     - 3.260
+   * - SAE at the last column, from the access edge
+     - 3.541
+   * - Split ahead of SAE
+     - 0.282
+
+The 92 mV is six sigma of the sense amplifier's offset plus its systematic
+part. The whole macro's split as SAE reaches the last columns is 145.6 mV at
+this point (``read_access``, run F2).
+
+Idle current
+~~~~~~~~~~~~
+
+Idle current peaks at ff_hot (1.32 V, 125 C). The blocks below are the
+``model`` bench's operating points at that corner (run F2), each with the
+block biased as it is in the macro's idle state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Block
+     - uA
+   * - 16 rows of cells in retention, with their footers and clamps
+     - 0.924
+   * - of which the 16 footers' own off current
+     - 0.107
+   * - Row decoder with its SL and WL drivers
+     - 0.273
+   * - 16 columns (precharge on, write driver and sense amplifier off)
+     - 0.357
+   * - Control pin buffers
+     - 0.079
+   * - **Sum of the blocks** (the model's idle current)
+     - **1.633**
+   * - Whole macro by operating point, ``model`` bench (run F2, extracted)
+     - 1.633
+   * - Whole macro, ``idle`` bench (run F2, extracted)
+     - 1.633
+   * - Difference, whole macro less the blocks
+     - below 0.001 (0.004 %)
+
+The array draws about 57 % of the idle current at ff_hot and the periphery
+the rest.
+
+Ports
+-----
+
+The macro is the sequencer ``menvig_seq`` and the transistor block
+``menvig_macro``, which the sequencer's registered outputs drive directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Pin
+     - Direction
+     - Supply
+     - Function
+   * - ``clk``
+     - in
+     - sequencer
+     - 800 MHz clock, eight cycles an access
+   * - ``rst_n``
+     - in
+     - sequencer
+     - asynchronous reset, active low; clears every register and leaves the
+       macro idle
+   * - ``req``
+     - in
+     - sequencer
+     - starts an access on a rising ``clk`` edge when ``busy`` is low or in
+       the access's last cycle
+   * - ``we``
+     - in
+     - sequencer
+     - 1 writes ``din``, 0 reads; sampled with ``req``
+   * - ``addr[3:0]``
+     - in
+     - sequencer
+     - word address; sampled with ``req``
+   * - ``din[15:0]``
+     - in
+     - sequencer
+     - write data; sampled with ``req``
+   * - ``busy``
+     - out
+     - sequencer
+     - high from the access edge through the access's eighth cycle
+   * - ``q[15:0]``
+     - out
+     - ``VDD``
+     - read data from the column output latches, held until the next read
+   * - ``VDD``
+     - supply
+     -
+     - 1.08 to 1.32 V
+   * - ``VSS``
+     - ground
+     -
+     -
+
+Inside the macro the sequencer's registers ``a_q``, ``d_q``, ``sel_en``,
+``wl_en``, ``pre_n``, ``wen`` and ``sae`` drive ``A[3:0]``, ``D[15:0]``,
+``SEL_EN``, ``WL_EN``, ``PRE_N``, ``WEN`` and ``SAE`` of ``menvig_macro``. In
+the benches a kit buffer (``sg13g2_buf_1``) drives each of those pins. The
+limits on supply current count ``VDD`` of ``menvig_macro`` alone.
+
+Timing of an access
+-------------------
+
+An access starts on the rising ``clk`` edge at which ``req`` is high and
+``busy`` is low, or ``busy`` is in its last cycle, so accesses can run back
+to back at 100 MHz. That edge is the access edge, phase 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Phase
+     - Read
+     - Write
+   * - 0
+     - ``sel_en`` high (the footer closes), ``pre_n`` high (precharge off)
+     - the same, and ``d_q`` takes the data
+   * - 1
+     - ``wl_en`` high
+     - ``wl_en`` high, ``wen`` high
+   * - 2
+     - ``sae`` high, ``wl_en`` low; the output latch captures
+     -
+   * - 3
+     -
+     - ``wl_en`` low
+   * - 4
+     - ``sae`` low
+     - ``wen`` low
+   * - 5
+     - ``pre_n`` low, ``sel_en`` low (the row returns to retention)
+     - the same
+   * - 6, 7
+     - idle
+     - idle
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Signal
+     - Requirement
+   * - ``req``, ``we``, ``addr``, ``din``
+     - The flow times them as changing 0.25 ns (20 % of the clock period)
+       after a rising ``clk`` edge, at the slow and fast corners with a 5 %
+       derate: setup slack 0.056 ns, hold slack 0.177 ns (run F2).
+   * - ``busy``
+     - needed 0.25 ns before the next rising edge, in the same run
+   * - ``q`` after a read
+     - valid at most 5 ns after the access edge; 4.185 ns at worst
+   * - ``q`` held
+     - until the next read's output latch captures; a write leaves ``q``
+       as it was
+   * - next access
+     - on the eighth edge after the access edge, or later
+
+.. figure:: read_waveform.png
+
+   A read of the far word at ss_cold, 1.08 V, 125 C (``read_access``, run
+   F2, extracted). SRC of the row falls from its idle level before the word
+   line rises, and the bitlines have split well before SAE.
+
+Electrical characteristics
+--------------------------
+
+signoff runs every row at the corners below. Rows that must reach both ends
+of the temperature range run each corner at -40 and 125 C as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 C
+     - worst case (wcs)
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 125 C
+     - best case (bcs)
+   * - sf
+     - slow NMOS, fast PMOS
+     - 1.08 V
+     - -40 C
+     - typical
+   * - fs
+     - fast NMOS, slow PMOS
+     - 1.08 V
+     - 125 C
+     - typical
+
+The crossings that the ranges allow (slow and cold, fast and hot at 1.08 V,
+fast devices with worst-case wires and slow devices with best-case ones) were
+run once outside CI, by ``make crossings``, and are recorded in the design
+notes.
+
+Each row below gives the worst value over the corners that its limit names,
+with the corner where it was found.
+
+ELECTRICAL_TABLE
+
+Idle current against temperature
+--------------------------------
+
+.. figure:: idle_vs_temperature.png
+
+   The model's idle current over temperature at each corner's supply
+   (lines), and the whole macro's operating points (circles) at the corner's
+   own temperature (``model`` bench) and at 125 C (``idle`` bench), run F2.
+
+The model blends its block tables on a log scale between the grid points
+(1.08, 1.20 and 1.32 V; -40, 0, 25, 55, 85 and 125 C). At the points where
+the whole macro was run, it agrees within 0.1 %.
+
+Cell margins
+------------
+
+.. figure:: butterflies.png
+
+   The butterflies of the cell with the lowest hold margin and of the cell
+   with the lowest read margin, over the 30-sample mismatch run at every
+   corner (run F2, extracted). The hold curves take SRC at its idle level in
+   each sample's own row, and the read curves at the level the footer holds
+   under a full row's read.
+
+Drawn core
+----------
+
+.. figure:: sram_array_layout.png
+
+   The core as drawn in Magic: 16 x 16 cells, a footer and clamp a row and a
+   ring of dummy cells.
+
+The core measures 95.6 x 68.1 um (6510 um2). It passes the kit's DRC and
+LVS. The decoder, the columns and the sequencer are not drawn, so the macro's
+area is not known yet.
+
+Not built or not met
+--------------------
+
+Two stretch rows are missed, and gate nothing. Read access is 4.185 ns
+against 3.5 ns, because SAE is tied to the phase-2 edge and the budget above
+has no step to give. The idle current over that with every footer held on is
+0.50 at sf and 125 C against 0.30. It is met at ff_hot and fs, where the
+leakage is highest, and missed at tt, ss_cold and sf, where the periphery
+draws most of a small total (about two thirds at ss_cold and 125 C, run B).
+
+Only the core is drawn. The decoder, the columns, the pin buffers and the
+sequencer are simulated as schematics with estimated wire loads, so the
+macro's area is not known. The sequencer went through the stock flow on its
+own and is not placed beside the core.
+
+The model takes its delays at one supply and temperature, the corner's own,
+and moves them to another supply by the alpha-power law. It holds them over
+temperature, so its access time away from that point is an estimate. The
+access budget above is at ss_cold and 125 C, a point that the ``model`` bench
+in CI does not run, so it comes from run B outside CI.
+
+The sense amplifier's noise was not estimated. Its offset comes from the
+30-sample mismatch run alone. The passive corners do not scale the extracted
+capacitance of the cells' own wiring (design notes, "Corner crossings").
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Command
+   * - F2
+     - ``.ci/run`` (that is, ``make test``) on a clean clone of COMMIT_F2
+       with an empty ``HOME``; the plots were drawn from its run folders by
+       ``python3 doc/plots.py build/signoff/menvig/spec F2``
+   * - B
+     - ``signoff sim signoff/menvig.toml model --corner ss_cold --at
+       temp=125`` at f304a0d, outside CI

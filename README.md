@@ -43,70 +43,11 @@ harness are still schematics with estimated wire loads.
                           +-----------------------------+
 ```
 
-## Ports
+## Ports, timing and corners
 
-The macro is the sequencer `menvig_seq` and the transistor block
-`menvig_macro`, which the sequencer's registered outputs drive directly.
-
-| Pin | Direction | Supply | Driven by | Function |
-|---|---|---|---|---|
-| `clk` | in | sequencer | the system | 800 MHz clock, eight cycles an access |
-| `rst_n` | in | sequencer | the system | asynchronous reset, low active; clears every register and leaves the macro idle |
-| `req` | in | sequencer | the system | starts an access on a rising `clk` edge when `busy` is low or in the access's last cycle |
-| `we` | in | sequencer | the system | 1 writes `din`, 0 reads; sampled with `req` |
-| `addr[3:0]` | in | sequencer | the system | word address; sampled with `req` |
-| `din[15:0]` | in | sequencer | the system | write data; sampled with `req` |
-| `busy` | out | sequencer | a register of `menvig_seq` | high from the access edge through the access's eighth cycle |
-| `q[15:0]` | out | `VDD` | the column output latches | read data, held until the next read |
-| `VDD` | supply | | | 1.08 to 1.32 V |
-| `VSS` | ground | | | |
-
-Inside the macro the sequencer drives `A[3:0]`, `D[15:0]`, `SEL_EN`,
-`WL_EN`, `PRE_N`, `WEN` and `SAE` of `menvig_macro` from its registers
-`a_q`, `d_q`, `sel_en`, `wl_en`, `pre_n`, `wen` and `sae`. In the benches a
-kit buffer (`sg13g2_buf_1`) drives each of those pins and the next stage
-loads each `q`. The sequencer has its own supply pin; the limits on supply
-current count `VDD` of `menvig_macro` alone.
-
-## Timing of one access
-
-An access starts on the rising `clk` edge at which `req` is high and `busy`
-is low (or `busy` is in the access's last cycle, so accesses can run back to
-back at 100 MHz). That edge is the access edge, phase 0.
-
-| Signal | Requirement |
-|---|---|
-| `req`, `we`, `addr`, `din` | the benches change them on the falling `clk` edge before the access edge and hold them to the falling edge after it (625 ps each side); the sequencer's own setup and hold come from its flow, which is not built yet |
-| `q` after a read | valid at most 5 ns after the access edge (4.18 ns at worst, run F) |
-| `q` held | until the next read's output latch captures; the fastest read in run F crosses half supply 3.76 ns after its access edge, and a write leaves `q` as it was |
-| next access | on the eighth edge after the access edge, or later |
-
-| Phase | Read | Write |
-|---|---|---|
-| 0 | `sel_en` high (footer closes), `pre_n` high (precharge off) | the same; `d_q` takes the data |
-| 1 | `wl_en` high | `wl_en` high, `wen` high |
-| 2 | `sae` high, `wl_en` low; the output latch captures | |
-| 3 | | `wl_en` low |
-| 4 | `sae` low | `wen` low |
-| 5 | `pre_n` low, `sel_en` low (the row goes back to retention) | the same |
-| 6, 7 | idle | idle |
-
-## Corners
-
-signoff judges every row at the corners below; rows that must reach both
-ends of the temperature range run each corner at -40 and 125 C as well.
-
-| Corner | Process | VDD | Temperature | Resistors and capacitors |
-|---|---|---|---|---|
-| tt | typical | 1.20 V | 25 C | typical |
-| ss_cold | slow | 1.08 V | -40 C | worst case (wcs) |
-| ff_hot | fast | 1.32 V | 125 C | best case (bcs) |
-| sf | slow NMOS, fast PMOS | 1.08 V | -40 C | typical |
-| fs | fast NMOS, slow PMOS | 1.08 V | 125 C | typical |
-
-The crossings that the ranges allow (slow and cold, fast and hot at 1.08 V,
-fast devices with worst-case wires and slow devices with best-case ones) are
-run by `make crossings` outside CI and recorded in the design notes.
+The datasheet (`doc/datasheet.rst`) gives the ports, the phases and timing of
+an access, the corners that signoff runs, the electrical table and the error
+budget of read access time and idle current by block.
 
 ## Results
 
