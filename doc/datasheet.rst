@@ -82,22 +82,23 @@ The word line and the split, in the same run:
    * - Far word line at half VDD to a 92 mV bitline split
      - 0.673
    * - Split ready, from the access edge
-     - 3.260
+     - 3.259
    * - SAE at the last column, from the access edge
-     - 3.541
+     - 3.542
    * - Split ahead of SAE
      - 0.282
 
-The 92 mV is six sigma of the sense amplifier's offset plus its systematic
-part. The whole macro's split as SAE reaches the last columns is 145.6 mV at
+The 92 mV is six times the 14 mV limit on the sense amplifier's offset
+sigma plus the 8 mV limit on its systematic part. The whole macro's split as SAE reaches the last columns is 145.6 mV at
 this point (``read_access``, run F2).
 
 Idle current
 ~~~~~~~~~~~~
 
 Idle current peaks at ff_hot (1.32 V, 125 C). The blocks below are the
-``model`` bench's operating points at that corner (run F2), each with the
-block biased as it is in the macro's idle state.
+``model`` bench's operating points at that corner, each with the block
+biased as it is in the macro's idle state. All figures are from run F2, with
+the bit cell and footer extracted.
 
 .. list-table::
    :header-rows: 1
@@ -106,23 +107,23 @@ block biased as it is in the macro's idle state.
    * - Block
      - uA
    * - 16 rows of cells in retention, with their footers and clamps
-     - 0.924
+     - 0.9237
    * - of which the 16 footers' own off current
-     - 0.107
+     - 0.1070
    * - Row decoder with its SL and WL drivers
-     - 0.273
+     - 0.2726
    * - 16 columns (precharge on, write driver and sense amplifier off)
-     - 0.357
+     - 0.3573
    * - Control pin buffers
-     - 0.079
+     - 0.0791
    * - **Sum of the blocks** (the model's idle current)
-     - **1.633**
-   * - Whole macro by operating point, ``model`` bench (run F2, extracted)
-     - 1.633
-   * - Whole macro, ``idle`` bench (run F2, extracted)
-     - 1.633
+     - **1.6327**
+   * - Whole macro by operating point, ``model`` bench
+     - 1.6327
+   * - Whole macro, ``idle`` bench
+     - 1.6327
    * - Difference, whole macro less the blocks
-     - below 0.001 (0.004 %)
+     - 0.00006 (0.004 %)
 
 The array draws about 57 % of the idle current at ff_hot and the periphery
 the rest.
@@ -239,7 +240,9 @@ to back at 100 MHz. That edge is the access edge, phase 0.
    * - ``busy``
      - needed 0.25 ns before the next rising edge, in the same run
    * - ``q`` after a read
-     - valid at most 5 ns after the access edge; 4.185 ns at worst
+     - valid at most 5 ns after the access edge; 4.185 ns at worst and
+       3.760 ns at best over the corners (``read_access``, run F2,
+       extracted)
    * - ``q`` held
      - until the next read's output latch captures; a write leaves ``q``
        as it was
@@ -300,7 +303,169 @@ notes.
 Each row below gives the worst value over the corners that its limit names,
 with the corner where it was found.
 
-ELECTRICAL_TABLE
+The specification's rows, all from run F2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 18 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Checkerboard and inverse, critical row and column, bit errors
+     - 0
+     - 0
+     - every corner, -40 and 125 C
+     - extracted
+   * - Checkerboard and inverse through all 256 cells, bit errors
+     - 0
+     - 0
+     - tt
+     - extracted
+   * - Read access, access edge to latched data, at 1.08 V
+     - at most 5 ns
+     - 4.185 ns
+     - ss_cold, 125 C
+     - extracted
+   * - Idle current, every row in retention
+     - at most 8 uA
+     - 1.633 uA
+     - ff_hot
+     - extracted
+   * - Hold margin in retention at 1.08 V, lowest of 30 samples
+     - at least 100 mV
+     - 251.9 mV
+     - ff_hot, 125 C
+     - extracted
+   * - Read margin, SRC as the footer holds it under a row's read, lowest of 30 samples
+     - at least 100 mV
+     - 233.6 mV
+     - fs, 125 C
+     - extracted
+   * - Supply current at 100 MHz, reads and writes alternating
+     - at most 400 uA
+     - 143.2 uA
+     - tt
+     - extracted
+   * - Model idle current against the whole macro's
+     - within 25 %
+     - 0.044 %
+     - ss_cold
+     - model against extracted
+   * - Read access, stretch
+     - at most 3.5 ns
+     - 4.185 ns, missed
+     - ss_cold, 125 C
+     - extracted
+   * - Idle current over that with every footer on, stretch
+     - at most 0.30
+     - 0.499, missed
+     - sf, 125 C
+     - extracted
+   * - Sequencer bench and reset test, failures
+     - 0
+     - 0
+     - none (logic)
+     - RTL and model
+   * - Sequencer flow, route violations
+     - 0
+     - 0
+     - slow and fast together
+     - stock flow
+   * - Sequencer setup slack, 800 MHz, 5 % derate
+     - at least 0
+     - 0.056 ns
+     - slow and fast together
+     - stock flow
+   * - Sequencer hold slack, 5 % derate
+     - at least 0
+     - 0.177 ns
+     - slow and fast together
+     - stock flow
+
+The project's own rows, held like the specification's, also from run F2:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 18 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Model's read of the far word through menvig_seq, wrong bits
+     - 0
+     - 0
+     - every corner
+     - model
+   * - Outputs holding the word read at the end of read_access, wrong bits
+     - 0
+     - 0
+     - every corner, -40 and 125 C
+     - extracted
+   * - Storage nodes not at a rail at the idle point
+     - 0
+     - 0
+     - every corner, -40 and 125 C
+     - extracted
+   * - Idle SRC level, every row
+     - 150 to 350 mV
+     - 184.8 to 288.3 mV
+     - fs 125 C, ss_cold -40 C
+     - extracted
+   * - Footer off current over the row's leakage
+     - at most 0.2
+     - 0.148
+     - fs, 125 C
+     - extracted
+   * - SRC at the far cell under a row's read
+     - at most 80 mV
+     - 71.5 mV
+     - ff_hot, -40 C
+     - extracted
+   * - Checkerboard load cells that changed state
+     - 0
+     - 0
+     - every corner, -40 and 125 C
+     - extracted
+   * - Time points with WEN high while precharge is on
+     - 0
+     - 0
+     - every corner, -40 and 125 C
+     - extracted
+   * - Unselected rows whose SL or WL rises
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - Column reads latched wrong
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - Sense amplifier offset, sigma of 30 samples
+     - at most 14 mV
+     - 12.5 mV
+     - ff_hot, -40 C
+     - schematic, extracted loads
+   * - Sense amplifier offset, systematic
+     - -8 to 8 mV
+     - -5.5 mV
+     - ff_hot, -40 C
+     - schematic, extracted loads
+   * - Bitline split as SAE reaches the last columns
+     - at least 92 mV
+     - 145.6 mV
+     - ss_cold, 125 C
+     - extracted
+   * - Static write trip of the cell
+     - at least 120 mV
+     - 172.7 mV
+     - sf, 1.32 V, 125 C
+     - extracted
 
 Idle current against temperature
 --------------------------------
@@ -348,10 +513,10 @@ has no step to give. The idle current over that with every footer held on is
 leakage is highest, and missed at tt, ss_cold and sf, where the periphery
 draws most of a small total (about two thirds at ss_cold and 125 C, run B).
 
-Only the core is drawn. The decoder, the columns, the pin buffers and the
-sequencer are simulated as schematics with estimated wire loads, so the
-macro's area is not known. The sequencer went through the stock flow on its
-own and is not placed beside the core.
+Only the core is drawn. The decoder, the columns and the pin buffers are
+simulated as schematics with estimated wire loads, and the sequencer as its
+RTL through d_cosim. The sequencer went through the stock flow on its own and
+is not placed beside the core.
 
 The model takes its delays at one supply and temperature, the corner's own,
 and moves them to another supply by the alpha-power law. It holds them over
@@ -373,7 +538,7 @@ Runs
    * - Run
      - Command
    * - F2
-     - ``.ci/run`` (that is, ``make test``) on a clean clone of COMMIT_F2
+     - ``.ci/run`` (that is, ``make test``) on a clean clone of ae9ccc9
        with an empty ``HOME``; the plots were drawn from its run folders by
        ``python3 doc/plots.py build/signoff/menvig/spec F2``
    * - B

@@ -19,6 +19,12 @@ drawn in Magic and passes the kit's DRC and LVS. The benches simulate its
 extracted bit cell and footer; the decoder, the columns and the sequencer's
 harness are still schematics with estimated wire loads.
 
+A real-number SystemVerilog model of the macro takes its idle current, read
+access time and hold margin from block runs at each corner. Its idle current
+agrees with the whole transistor macro's within 0.1 % at every corner. The
+sequencer has a self-checking bench around the model and goes through the
+kit's stock OpenROAD flow at 800 MHz with no negative slack.
+
 ![The drawn core](doc/sram_array_layout.png)
 
 ## Block diagram
@@ -58,52 +64,63 @@ extracted layout and the rest is schematic.
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | F |
-| Full array bit errors | 0 | 0 | tt | extracted | F |
-| Read access, access edge to latched data | at most 5 ns | 4.18 ns | ss_cold, 1.08 V, 125 C | extracted | F |
-| Read access, stretch | at most 3.5 ns | 4.18 ns, missed | ss_cold, 1.08 V, 125 C | extracted | F |
-| Idle current, rows in retention | at most 8 uA | 1.63 uA | ff_hot | extracted | F |
-| Idle over footers held on, stretch | at most 0.30 | 0.50, missed | sf, 1.08 V, 125 C | extracted | F |
-| Hold margin, lowest of 30 samples | at least 100 mV | 251.9 mV | ff_hot, 1.08 V, 125 C | extracted | F |
-| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | F |
-| Supply current at 100 MHz, reads and writes | at most 400 uA | 143.2 uA | tt | extracted | F |
-| Model idle current against transistors | within 25% | not built | | | |
+| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
+| Full array bit errors | 0 | 0 | tt | extracted | F2 |
+| Read access, access edge to latched data | at most 5 ns | 4.18 ns | ss_cold, 1.08 V, 125 C | extracted | F2 |
+| Read access, stretch | at most 3.5 ns | 4.18 ns, missed | ss_cold, 1.08 V, 125 C | extracted | F2 |
+| Idle current, rows in retention | at most 8 uA | 1.63 uA | ff_hot | extracted | F2 |
+| Idle over footers held on, stretch | at most 0.30 | 0.50, missed | sf, 1.08 V, 125 C | extracted | F2 |
+| Hold margin, lowest of 30 samples | at least 100 mV | 251.9 mV | ff_hot, 1.08 V, 125 C | extracted | F2 |
+| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | F2 |
+| Supply current at 100 MHz, reads and writes | at most 400 uA | 143.2 uA | tt | extracted | F2 |
+| Model idle current against the whole macro's | within 25% | 0.044% | ss_cold | model against extracted | F2 |
+| Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | F2 |
+| Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | F2 |
+| Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.056 ns | slow and fast | stock OpenROAD flow | F2 |
+| Sequencer hold slack, 5% derate | at least 0 | 0.177 ns | slow and fast | stock OpenROAD flow | F2 |
 
 The project's own rows, held like the specification's:
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.5 mV | ff_hot, -40 C | schematic, extracted loads | F |
-| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | F |
-| Bitline split as SAE reaches the last columns | at least 92 mV | 145.6 mV | ss_cold, 1.08 V, 125 C | extracted | F |
-| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | F |
-| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | F |
-| SRC at the far cell under a row's read | at most 80 mV | 71.5 mV | ff_hot, -40 C | extracted | F |
-| Idle SRC level, every row | 150 to 350 mV | 184.8 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | F |
-| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | F |
-| DRC and LVS of the cell, footer and array | no error, match | met | | layout | F |
-| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | F |
-| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | F |
+| Model's read of the far word through `menvig_seq`, wrong bits | 0 | 0 | every corner | model | F2 |
+| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.5 mV | ff_hot, -40 C | schematic, extracted loads | F2 |
+| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | F2 |
+| Bitline split as SAE reaches the last columns | at least 92 mV | 145.6 mV | ss_cold, 1.08 V, 125 C | extracted | F2 |
+| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | F2 |
+| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | F2 |
+| SRC at the far cell under a row's read | at most 80 mV | 71.5 mV | ff_hot, -40 C | extracted | F2 |
+| Idle SRC level, every row | 150 to 350 mV | 184.8 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | F2 |
+| Outputs holding the word read at the end of `read_access`, wrong bits | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
+| Storage nodes not at a rail at the idle point | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
+| Checkerboard load cells that changed state | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
+| Time points with WEN high while precharge is on | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
+| Unselected rows whose SL or WL rises | 0 | 0 | every corner | extracted | F2 |
+| Column reads latched wrong | 0 | 0 | every corner | extracted | F2 |
+| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | F2 |
+| Drawn array alone, storage nodes off their rail and cells off the checkerboard | 0 | 0 | every corner | extracted | F2 |
+| DRC and LVS of the cell, footer and array | no error, match | met | | layout | F2 |
+| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | F2 |
+| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | F2 |
 
-The 0.30 stretch ratio is met at ff_hot (0.26) and fs (0.23) at 125 C, the
-corners that set the leakage, and missed at tt (0.31), ss_cold (0.40) and sf
-(0.50) at 125 C, where the periphery's share of a small total is larger. The
-idle current at ff_hot rose from 1.53 uA (schematic, before the core was
-drawn) to 1.63 uA, with the drawn core and the wider word-line drivers and
-NAND3 stacks that buy the split at SAE (design notes, "Bitline split at SAE
-in the macro"). The two changes were not run apart.
-The sense offset bench runs the column's transistors as schematics with the
-drawn core's bitline and SAE loads. The core's area is 6510 um2 (95.6 x
-68.1 um with its footers and dummy ring).
+The 0.30 stretch ratio is met at ff_hot (0.26) and fs (0.23) at 125 C, the corners that set
+the leakage, and missed at tt (0.31), ss_cold (0.40) and sf (0.50) at 125 C,
+where the periphery's share of a small total is larger. The idle current at
+ff_hot rose from 1.53 uA (schematic, before the core was drawn) to 1.63 uA,
+with the drawn core and the wider word-line drivers and NAND3 stacks that buy
+the split at SAE (design notes, "Bitline split at SAE in the macro"). The two
+changes were not run apart. The sense offset bench runs the column's
+transistors as schematics with the drawn core's bitline and SAE loads. The
+core's area is 6510 um2 (95.6 x 68.1 um with its footers and dummy ring).
 
 | Run | Command |
 |---|---|
-| F | `.ci/run` (that is, `make test`) on a clean clone of fc8468f with an empty `HOME`, on eight cores: menvig ended SIGNOFF OPEN (21 of 26 spec items met, the 5 others pending), sram_array SIGNOFF PASS, both planted faults caught |
+| F2 | `.ci/run` (that is, `make test`) on a clean clone of ae9ccc9 with an empty `HOME`, on eight cores: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all four planted faults caught |
+| B | `signoff sim signoff/menvig.toml model --corner ss_cold --at temp=125` at f304a0d, outside CI, for the datasheet's access budget |
 | C | `make crossings` at a79f0ef, outside CI (design notes, "Corner crossings") |
 | M | `make` on a clean clone of bf5d885 with an empty `HOME`, on two cores |
 
-What is not built yet (the model, the sequencer's own bench and flow, the
-datasheet and two of the planted faults) is listed in `signoff/pending`.
+Nothing is pending: `signoff/pending` is empty.
 
 ## Use
 
@@ -119,19 +136,21 @@ lines are signoff's rows for the checkerboard at -40 and 125 C, such as
 `row checkerboard_corners, met on the schematic: 0 bits (at most 0)` (signoff
 says schematic because the periphery has no layout yet), and it writes the
 table of figures to `build/signoff/menvig.sim.checkerboard/spec/table.md`,
-with the values in `values.csv` beside it. `make test` takes about 16
-minutes on eight cores and 84 CPU-minutes in all (run F). Its last line for
+with the values in `values.csv` beside it. `make test` takes about 15
+minutes on eight cores and 79 CPU-minutes in all (run F2). Its last line for
 each configuration is signoff's verdict: only `SIGNOFF PASS` is signed off,
 and `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
 
 The build needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic,
-Netgen, KLayout with its Python module, Python 3 with pytest, and the IHP
-SG13G2 PDK. `PDK_ROOT` defaults to `/opt/pdk`, and `make` stops at once with
-a message when the kit is not there. An empty or unwritable `HOME` is
-replaced by `build/home`, since xschem needs a `.xschem` folder. It also needs
-`signoff`, the project's sign-off tool, which runs every bench at each corner
-and holds each figure to its limit.
+Netgen, KLayout with its Python module, Python 3 with pytest, Yosys, OpenROAD
+and its stock flow, and the IHP SG13G2 PDK. `PDK_ROOT` defaults to
+`/opt/pdk`, and `make` stops at once with a message when the kit is not
+there. `FLOW_HOME`, the flow's folder, defaults to `/opt/orfs/flow`. The
+datasheet's plots need matplotlib (`python3 doc/plots.py`). An empty or
+unwritable `HOME` is replaced by `build/home`, since xschem needs a `.xschem`
+folder. It also needs `signoff`, the project's sign-off tool, which runs
+every bench at each corner and holds each figure to its limit.
 
 ## Files
 
@@ -140,36 +159,44 @@ and holds each figure to its limit.
 | `xschem/` | Leaf cells, symbol and schematic each |
 | `spice/` | Levels above the leaves, one subcircuit a file; `menvig_macro.sp`, `sram_row.sp`, `sram_array.sp` and `sram_array_lvs.sp` are typed out by the scripts beside them |
 | `layout/` | The Magic script that draws the core, and the script that renders its picture |
-| `rtl/`, `tb/` | The sequencer and its d_cosim driver for the transistor benches |
-| `benches/` | ngspice decks, one for each figure group; the two margin decks are typed out by `margin_benches.py` |
-| `menvig/`, `tests/` | Stimulus writer, butterfly measurement and the layout rule scripts, with their pytest tests, cases and planted faults |
+| `rtl/` | The sequencer `menvig_seq` |
+| `model/` | The real-number SystemVerilog model of the macro, `menvig_model` |
+| `tb/` | The sequencer's d_cosim driver for the transistor benches, its self-checking bench around the model, the model's corner bench, and the scripts that run them |
+| `flow/` | The stock OpenROAD flow's configuration for the sequencer, and the script that runs it |
+| `benches/` | ngspice decks, one for each figure group; the two margin decks are typed out by `margin_benches.py`, and the model's block decks by `model_benches.py` |
+| `menvig/`, `tests/` | Stimulus writer, butterfly measurement, the model bench and the layout rule scripts, with their pytest tests, cases and planted faults |
 | `signoff/` | The two configurations, the copied limits and the open items |
-| `doc/` | Design review, design notes and the picture of the core |
+| `doc/` | Datasheet, design review, design notes, the plots and the script that draws them |
 
 ## CPU time
 
-Run F took 84.1 CPU-minutes in all (user and system time of `.ci/run` and
-everything it started) and 16.5 minutes on eight cores. Its longest run, the
-full array, took 13.2 minutes. Each figure below is the mean time of one run
-in run F, from the start of its deck to its last output, which for one
-ngspice thread is close to its CPU time. With eight runs at a time on eight
-cores a run takes 5 to 15% longer than alone. The planted faults rerun
-`column` at five corners (about 2 minutes) and the core's LVS.
+Run F2 took 79.2 CPU-minutes in all (user and system time of `.ci/run` and
+everything it started) and 15.0 minutes on eight cores. Its longest run, the
+full array, took 10.7 minutes. Each figure below is the mean time of one run
+in run F2, from the start of its deck or command to its last output, which
+for one ngspice thread is close to its CPU time. The flow runs on two
+threads, so its CPU time is at most twice its 57 s. With eight runs at a time
+on eight cores a run takes 5 to 15% longer than alone. The planted faults
+rerun `column` and `model` at five corners each, `sequencer_bench` once and
+the core's LVS, 109 s on eight cores for the menvig faults.
 
 | Configuration | Bench or check | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|---|
-| menvig | checkerboard | 10 | 135 s | F |
-| menvig | full_array | 1 | 13.2 min | F |
-| menvig | read_access | 10 | 33 s | F |
-| menvig | supply_current | 1 | 3.3 min | F |
-| menvig | idle | 11 | 31 s | F |
-| menvig | decoder | 5 | 18 s | F |
-| menvig | column | 5, and 5 more under the planted fault | 23 s | F |
-| menvig | footer | 10 | 0.6 s | F |
-| menvig | write_margin | 20 | 0.4 s | F |
-| menvig | hold_margin | 300 | 1.5 s | F |
-| menvig | read_margin | 300 | 1.4 s | F |
-| menvig | sense_offset | 310 | 2.3 s | F |
-| sram_array | DRC, LVS and extraction of three cells | 1 | 25 s | F |
-| sram_array | array_retention | 5 | 14 s | F |
-| sram_array | layout_rules | 1 | 4 s | F |
+| menvig | checkerboard | 10 | 124 s | F2 |
+| menvig | full_array | 1 | 10.7 min | F2 |
+| menvig | read_access | 10 | 31 s | F2 |
+| menvig | supply_current | 1 | 2.7 min | F2 |
+| menvig | idle | 11 | 27 s | F2 |
+| menvig | decoder | 5 | 16 s | F2 |
+| menvig | column | 5, and 5 more under a planted fault | 19 s | F2 |
+| menvig | footer | 10 | 0.5 s | F2 |
+| menvig | write_margin | 20 | 0.2 s | F2 |
+| menvig | hold_margin | 300 | 1.0 s | F2 |
+| menvig | read_margin | 300 | 1.1 s | F2 |
+| menvig | sense_offset | 310 | 1.7 s | F2 |
+| menvig | model | 5, and 5 more under a planted fault | 40 s | F2 |
+| menvig | sequencer_bench | 1, and 1 more under a planted fault | 0.6 s | F2 |
+| menvig | sequencer_flow | 1 | 57 s on two threads | F2 |
+| sram_array | DRC, LVS and extraction of three cells | 1 | 20 s | F2 |
+| sram_array | array_retention | 5 | 11 s | F2 |
+| sram_array | layout_rules | 1 | 3 s | F2 |
