@@ -95,7 +95,8 @@ def read():
             "+ " + " ".join(f"wl{r}" for r in range(N)),
             "+ vdd vss row_decoder",
             "",
-            "* other rows: footer gate and wire on SL, access gates and wire on WL"]
+            "* Other rows: the decoder bench's loads. Their SL and WL stay low, so",
+            "* these set no delay of the read."]
     for r in range(N - 1):
         out.append(f"csl{r} sl{r} vss 13f")
         out.append(f"cwl{r} wl{r} vss 42f")

@@ -168,7 +168,8 @@ xdec a0_i a1_i a2_i a3_i sel_en_i wl_en_i
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd vss row_decoder
 
-* other rows: footer gate and wire on SL, access gates and wire on WL
+* Other rows: the decoder bench's loads. Their SL and WL stay low, so
+* these set no delay of the read.
 csl0 sl0 vss 13f
 cwl0 wl0 vss 42f
 csl1 sl1 vss 13f

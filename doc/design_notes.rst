@@ -618,3 +618,19 @@ word line, write and sense phases are all off, so only ``busy``, ``phase``,
 is now +0.056 ns (``ready`` through the enable of ``d_q``) and hold slack
 0.177 ns, from ``python3 flow/run_flow.py``. The sequencer's bench gave no
 failure before and after both changes.
+
+Slow fall of the word line
+--------------------------
+
+The read deck of the ``model`` bench at ss_cold, 1.08 V and 125 C (run B's
+deck, run again with its waveforms written, outside CI) shows the word line
+rising 0.48 ns after WL_EN inside the macro but falling 1.17 ns after it. The
+fall goes through the NAND3's 0.3 um PMOS, which has to charge the gate of
+the word-line driver's 5.6 um pull-up. The word line stays open for 1.03 ns
+after SAE reaches the last column, and BL of the far column falls to 0.52 V
+where SAE needs a 92 mV split. No row misses because of it: the output latch
+captures at SAE, precharge returns three phases after WL_EN falls on a
+read and two on a write, and the checkerboard writes and reads back at every
+corner. It costs precharge charge in every read. A wider NAND3 pull-up would
+load WL_EN_i and delay the rise that sets the split, so the two have to be
+traded in one run. That has not been done.

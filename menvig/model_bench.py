@@ -237,6 +237,14 @@ def first_point(deck):
     return head + "\n.endc\n\n.end\n"
 
 
+def macro_idle(log):
+    """The whole macro's idle current, only where every storage node settled at its rail."""
+    unsettled = parse_print(log, "unsettled_nodes")
+    if unsettled != 0:
+        raise BenchError(f"macro_idle: {unsettled:g} storage nodes off their rails, so its current is not idle")
+    return parse_print(log, "idle_ua")
+
+
 def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -318,9 +326,8 @@ def main():
         hold = hold_margins(folder, grid)
         delays = read_delays(parse_edges(ngspice(folder, "model_read",
                                                  compose("benches/model_read.sp", header, netlist))))
-        macro_ua = parse_print(ngspice(folder, "macro_idle",
-                                       first_point(compose("benches/idle.sp", header, netlist))),
-                               "idle_ua")
+        macro_log = ngspice(folder, "macro_idle", first_point(compose("benches/idle.sp", header, netlist)))
+        macro_ua = macro_idle(macro_log)
 
         (folder / "model.params").write_text(params_text(grid, hold, delays, supply, temp))
         model, curve = run_model(folder, supply, temp)

@@ -157,3 +157,12 @@ def test_first_point():
     assert cut.endswith(".endc\n\n.end\n")
     with pytest.raises(mb.BenchError):
         mb.first_point(deck.replace("* every footer on", "* footers"))
+
+
+def test_macro_idle_needs_settled_nodes():
+    log = "idle_ua = 1.632720e+00\nunsettled_nodes = 0.000000e+00\n"
+    assert mb.macro_idle(log) == pytest.approx(1.63272)
+    with pytest.raises(mb.BenchError):
+        mb.macro_idle(log.replace("unsettled_nodes = 0.000000e+00", "unsettled_nodes = 3.000000e+00"))
+    with pytest.raises(mb.BenchError):
+        mb.macro_idle("idle_ua = 1.632720e+00\n")
