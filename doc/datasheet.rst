@@ -50,7 +50,7 @@ block's input edge to its output.
      - 0.000
    * - **Sum of the blocks** (the model's access time)
      - **4.131**
-   * - Whole macro, ``read_access`` (run F2, extracted)
+   * - Whole macro, ``read_access`` (run F3, extracted)
      - 4.185
    * - Difference, whole macro less the blocks
      - 0.054 (1.3 %)
@@ -90,14 +90,14 @@ The word line and the split, in the same run:
 
 The 92 mV is six times the 14 mV limit on the sense amplifier's offset
 sigma plus the 8 mV limit on its systematic part. The whole macro's split as SAE reaches the last columns is 145.6 mV at
-this point (``read_access``, run F2).
+this point (``read_access``, run F3).
 
 Idle current
 ~~~~~~~~~~~~
 
 Idle current peaks at ff_hot (1.32 V, 125 C). The blocks below are the
 ``model`` bench's operating points at that corner, each with the block
-biased as it is in the macro's idle state. All figures are from run F2, with
+biased as it is in the macro's idle state. All figures are from run F3, with
 the bit cell and footer extracted.
 
 .. list-table::
@@ -236,12 +236,12 @@ to back at 100 MHz. That edge is the access edge, phase 0.
    * - ``req``, ``we``, ``addr``, ``din``
      - The flow times them as changing 0.25 ns (20 % of the clock period)
        after a rising ``clk`` edge, at the slow and fast corners with a 5 %
-       derate: setup slack 0.056 ns, hold slack 0.177 ns (run F2).
+       derate: setup slack 0.056 ns, hold slack 0.177 ns (run F3).
    * - ``busy``
      - needed 0.25 ns before the next rising edge, in the same run
    * - ``q`` after a read
      - valid at most 5 ns after the access edge; 4.185 ns at worst and
-       3.760 ns at best over the corners (``read_access``, run F2,
+       3.760 ns at best over the corners (``read_access``, run F3,
        extracted)
    * - ``q`` held
      - until the next read's output latch captures; a write leaves ``q``
@@ -252,7 +252,7 @@ to back at 100 MHz. That edge is the access edge, phase 0.
 .. figure:: read_waveform.png
 
    A read of the far word at ss_cold, 1.08 V, 125 C (``read_access``, run
-   F2, extracted). SRC of the row falls from its idle level before the word
+   F3, extracted). SRC of the row falls from its idle level before the word
    line rises, and the bitlines have split well before SAE.
 
 Electrical characteristics
@@ -303,7 +303,7 @@ notes.
 Each row below gives the worst value over the corners that its limit names,
 with the corner where it was found.
 
-The specification's rows, all from run F2:
+The specification's rows, all from run F3:
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +385,7 @@ The specification's rows, all from run F2:
      - slow and fast together
      - stock flow
 
-The project's own rows, held like the specification's, also from run F2:
+The project's own rows, held like the specification's, also from run F3:
 
 .. list-table::
    :header-rows: 1
@@ -474,7 +474,7 @@ Idle current against temperature
 
    The model's idle current over temperature at each corner's supply
    (lines), and the whole macro's operating points (circles) at the corner's
-   own temperature (``model`` bench) and at 125 C (``idle`` bench), run F2.
+   own temperature (``model`` bench) and at 125 C (``idle`` bench), run F3.
 
 The model blends its block tables on a log scale between the grid points
 (1.08, 1.20 and 1.32 V; -40, 0, 25, 55, 85 and 125 C). At the points where
@@ -487,7 +487,7 @@ Cell margins
 
    The butterflies of the cell with the lowest hold margin and of the cell
    with the lowest read margin, over the 30-sample mismatch run at every
-   corner (run F2, extracted). The hold curves take SRC at its idle level in
+   corner (run F3, extracted). The hold curves take SRC at its idle level in
    each sample's own row, and the read curves at the level the footer holds
    under a full row's read.
 
@@ -537,10 +537,10 @@ Runs
 
    * - Run
      - Command
-   * - F2
-     - ``.ci/run`` (that is, ``make test``) on a clean clone of ae9ccc9
+   * - F3
+     - ``.ci/run`` (that is, ``make test``) on a clean clone of 7a2fb65
        with an empty ``HOME``; the plots were drawn from its run folders by
-       ``python3 doc/plots.py build/signoff/menvig/spec F2``
+       ``python3 doc/plots.py build/signoff/menvig/spec F3``
    * - B
      - ``signoff sim signoff/menvig.toml model --corner ss_cold --at
        temp=125`` at f304a0d, outside CI

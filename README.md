@@ -64,44 +64,44 @@ extracted layout and the rest is schematic.
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
-| Full array bit errors | 0 | 0 | tt | extracted | F2 |
-| Read access, access edge to latched data | at most 5 ns | 4.18 ns | ss_cold, 1.08 V, 125 C | extracted | F2 |
-| Read access, stretch | at most 3.5 ns | 4.18 ns, missed | ss_cold, 1.08 V, 125 C | extracted | F2 |
-| Idle current, rows in retention | at most 8 uA | 1.63 uA | ff_hot | extracted | F2 |
-| Idle over footers held on, stretch | at most 0.30 | 0.50, missed | sf, 1.08 V, 125 C | extracted | F2 |
-| Hold margin, lowest of 30 samples | at least 100 mV | 251.9 mV | ff_hot, 1.08 V, 125 C | extracted | F2 |
-| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | F2 |
-| Supply current at 100 MHz, reads and writes | at most 400 uA | 143.2 uA | tt | extracted | F2 |
-| Model idle current against the whole macro's | within 25% | 0.044% | ss_cold | model against extracted | F2 |
-| Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | F2 |
-| Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | F2 |
-| Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.056 ns | slow and fast | stock OpenROAD flow | F2 |
-| Sequencer hold slack, 5% derate | at least 0 | 0.177 ns | slow and fast | stock OpenROAD flow | F2 |
+| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
+| Full array bit errors | 0 | 0 | tt | extracted | F3 |
+| Read access, access edge to latched data | at most 5 ns | 4.18 ns | ss_cold, 1.08 V, 125 C | extracted | F3 |
+| Read access, stretch | at most 3.5 ns | 4.18 ns, missed | ss_cold, 1.08 V, 125 C | extracted | F3 |
+| Idle current, rows in retention | at most 8 uA | 1.63 uA | ff_hot | extracted | F3 |
+| Idle over footers held on, stretch | at most 0.30 | 0.50, missed | sf, 1.08 V, 125 C | extracted | F3 |
+| Hold margin, lowest of 30 samples | at least 100 mV | 251.9 mV | ff_hot, 1.08 V, 125 C | extracted | F3 |
+| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | F3 |
+| Supply current at 100 MHz, reads and writes | at most 400 uA | 143.2 uA | tt | extracted | F3 |
+| Model idle current against the whole macro's | within 25% | 0.044% | ss_cold | model against extracted | F3 |
+| Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | F3 |
+| Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | F3 |
+| Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.056 ns | slow and fast | stock OpenROAD flow | F3 |
+| Sequencer hold slack, 5% derate | at least 0 | 0.177 ns | slow and fast | stock OpenROAD flow | F3 |
 
 The project's own rows, held like the specification's:
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Model's read of the far word through `menvig_seq`, wrong bits | 0 | 0 | every corner | model | F2 |
-| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.5 mV | ff_hot, -40 C | schematic, extracted loads | F2 |
-| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | F2 |
-| Bitline split as SAE reaches the last columns | at least 92 mV | 145.6 mV | ss_cold, 1.08 V, 125 C | extracted | F2 |
-| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | F2 |
-| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | F2 |
-| SRC at the far cell under a row's read | at most 80 mV | 71.5 mV | ff_hot, -40 C | extracted | F2 |
-| Idle SRC level, every row | 150 to 350 mV | 184.8 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | F2 |
-| Outputs holding the word read at the end of `read_access`, wrong bits | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
-| Storage nodes not at a rail at the idle point | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
-| Checkerboard load cells that changed state | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
-| Time points with WEN high while precharge is on | 0 | 0 | every corner, -40 and 125 C | extracted | F2 |
-| Unselected rows whose SL or WL rises | 0 | 0 | every corner | extracted | F2 |
-| Column reads latched wrong | 0 | 0 | every corner | extracted | F2 |
-| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | F2 |
-| Drawn array alone, storage nodes off their rail and cells off the checkerboard | 0 | 0 | every corner | extracted | F2 |
-| DRC and LVS of the cell, footer and array | no error, match | met | | layout | F2 |
-| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | F2 |
-| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | F2 |
+| Model's read of the far word through `menvig_seq`, wrong bits | 0 | 0 | every corner | model | F3 |
+| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.5 mV | ff_hot, -40 C | schematic, extracted loads | F3 |
+| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | F3 |
+| Bitline split as SAE reaches the last columns | at least 92 mV | 145.6 mV | ss_cold, 1.08 V, 125 C | extracted | F3 |
+| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | F3 |
+| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | F3 |
+| SRC at the far cell under a row's read | at most 80 mV | 71.5 mV | ff_hot, -40 C | extracted | F3 |
+| Idle SRC level, every row | 150 to 350 mV | 184.8 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | F3 |
+| Outputs holding the word read at the end of `read_access`, wrong bits | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
+| Storage nodes not at a rail at the idle point | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
+| Checkerboard load cells that changed state | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
+| Time points with WEN high while precharge is on | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
+| Unselected rows whose SL or WL rises | 0 | 0 | every corner | extracted | F3 |
+| Column reads latched wrong | 0 | 0 | every corner | extracted | F3 |
+| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | F3 |
+| Drawn array alone, storage nodes off their rail and cells off the checkerboard | 0 | 0 | every corner | extracted | F3 |
+| DRC and LVS of the cell, footer and array | no error, match | met | | layout | F3 |
+| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | F3 |
+| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | F3 |
 
 The 0.30 stretch ratio is met at ff_hot (0.26) and fs (0.23) at 125 C, the corners that set
 the leakage, and missed at tt (0.31), ss_cold (0.40) and sf (0.50) at 125 C,
@@ -115,7 +115,7 @@ core's area is 6510 um2 (95.6 x 68.1 um with its footers and dummy ring).
 
 | Run | Command |
 |---|---|
-| F2 | `.ci/run` (that is, `make test`) on a clean clone of ae9ccc9 with an empty `HOME`, on eight cores: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all four planted faults caught |
+| F3 | `.ci/run` (that is, `make test`) on a clean clone of 7a2fb65 with an empty `HOME`, on eight cores: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all four planted faults caught |
 | B | `signoff sim signoff/menvig.toml model --corner ss_cold --at temp=125` at f304a0d, outside CI, for the datasheet's access budget |
 | C | `make crossings` at a79f0ef, outside CI (design notes, "Corner crossings") |
 | M | `make` on a clean clone of bf5d885 with an empty `HOME`, on two cores |
@@ -137,7 +137,7 @@ lines are signoff's rows for the checkerboard at -40 and 125 C, such as
 says schematic because the periphery has no layout yet), and it writes the
 table of figures to `build/signoff/menvig.sim.checkerboard/spec/table.md`,
 with the values in `values.csv` beside it. `make test` takes about 15
-minutes on eight cores and 79 CPU-minutes in all (run F2). Its last line for
+minutes on eight cores and 82 CPU-minutes in all (run F3). Its last line for
 each configuration is signoff's verdict: only `SIGNOFF PASS` is signed off,
 and `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
@@ -170,33 +170,33 @@ every bench at each corner and holds each figure to its limit.
 
 ## CPU time
 
-Run F2 took 79.2 CPU-minutes in all (user and system time of `.ci/run` and
+Run F3 took 82.1 CPU-minutes in all (user and system time of `.ci/run` and
 everything it started) and 15.0 minutes on eight cores. Its longest run, the
 full array, took 10.7 minutes. Each figure below is the mean time of one run
-in run F2, from the start of its deck or command to its last output, which
+in run F3, from the start of its deck or command to its last output, which
 for one ngspice thread is close to its CPU time. The flow runs on two
-threads, so its CPU time is at most twice its 57 s. With eight runs at a time
+threads, so its CPU time is at most twice its 68 s. With eight runs at a time
 on eight cores a run takes 5 to 15% longer than alone. The planted faults
 rerun `column` and `model` at five corners each, `sequencer_bench` once and
-the core's LVS, 109 s on eight cores for the menvig faults.
+the core's LVS, 99 s on eight cores for the menvig faults.
 
 | Configuration | Bench or check | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|---|
-| menvig | checkerboard | 10 | 124 s | F2 |
-| menvig | full_array | 1 | 10.7 min | F2 |
-| menvig | read_access | 10 | 31 s | F2 |
-| menvig | supply_current | 1 | 2.7 min | F2 |
-| menvig | idle | 11 | 27 s | F2 |
-| menvig | decoder | 5 | 16 s | F2 |
-| menvig | column | 5, and 5 more under a planted fault | 19 s | F2 |
-| menvig | footer | 10 | 0.5 s | F2 |
-| menvig | write_margin | 20 | 0.2 s | F2 |
-| menvig | hold_margin | 300 | 1.0 s | F2 |
-| menvig | read_margin | 300 | 1.1 s | F2 |
-| menvig | sense_offset | 310 | 1.7 s | F2 |
-| menvig | model | 5, and 5 more under a planted fault | 40 s | F2 |
-| menvig | sequencer_bench | 1, and 1 more under a planted fault | 0.6 s | F2 |
-| menvig | sequencer_flow | 1 | 57 s on two threads | F2 |
-| sram_array | DRC, LVS and extraction of three cells | 1 | 20 s | F2 |
-| sram_array | array_retention | 5 | 11 s | F2 |
-| sram_array | layout_rules | 1 | 3 s | F2 |
+| menvig | checkerboard | 10 | 130 s | F3 |
+| menvig | full_array | 1 | 10.7 min | F3 |
+| menvig | read_access | 10 | 28 s | F3 |
+| menvig | supply_current | 1 | 3.0 min | F3 |
+| menvig | idle | 11 | 30 s | F3 |
+| menvig | decoder | 5 | 18 s | F3 |
+| menvig | column | 5, and 5 more under a planted fault | 24 s | F3 |
+| menvig | footer | 10 | 0.6 s | F3 |
+| menvig | write_margin | 20 | 0.3 s | F3 |
+| menvig | hold_margin | 300 | 1.0 s | F3 |
+| menvig | read_margin | 300 | 1.2 s | F3 |
+| menvig | sense_offset | 310 | 1.9 s | F3 |
+| menvig | model | 5, and 5 more under a planted fault | 43 s | F3 |
+| menvig | sequencer_bench | 1, and 1 more under a planted fault | 0.7 s | F3 |
+| menvig | sequencer_flow | 1 | 68 s on two threads | F3 |
+| sram_array | DRC, LVS and extraction of three cells | 1 | 17 s | F3 |
+| sram_array | array_retention | 5 | 10 s | F3 |
+| sram_array | layout_rules | 1 | 3 s | F3 |
