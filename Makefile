@@ -114,7 +114,7 @@ clean:
 CROSSING_BENCHES := write_margin hold_margin read_margin footer idle decoder column sense_offset read_access
 CROSSING_JOBS ?= 3
 
-.PHONY: crossings
+.PHONY: crossings idle-split
 
 crossings: netlists seq stimuli generated layout
 	@status=0; \
@@ -125,3 +125,9 @@ crossings: netlists seq stimuli generated layout
 	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$1 || status=1; \
 	done; \
 	exit $$status
+
+# Idle and footers-on current by block and leakage path at 125 C, outside CI
+idle-split: netlists seq stimuli generated layout
+	$(PYTHON) benches/idle_split.py spice/menvig_macro.sp build/benches/menvig_macro_split.sp
+	signoff sim benches/idle_split.toml idle_split --corner ff_hot,fs,tt,ss_cold,sf --at temp=125 \
+	  -j $(CROSSING_JOBS) --out build/idle_split
