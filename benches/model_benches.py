@@ -64,6 +64,13 @@ def blocks():
         out.append(f"bset{c} {node} 0 i=v(set)*(v({node})-v(vdd_row))")
     out += ["", BLOCK_FIXED.rstrip("\n"), "", "* the macro's control buffers, every pin low"]
     out += macro_buffers("vdd_buf", {})
+    out += ["", ".control", "set num_threads=1", "",
+            "* only what the checks and currents below read; the look-ups take a third",
+            "* of the run with every node saved"]
+    sources = ("vrow", "vpchg", "vfoot_on", "vfoot_off", "vdec", "vcol", "vbuf")
+    nodes = (["xrow.src"] + [f"xrow.xc{c}.{side}" for c in range(N) for side in ("q", "qb")]
+             + [f"{source}#branch" for source in sources])
+    out += ["save " + " ".join(nodes[k:k + 8]) for k in range(0, len(nodes), 8)]
     out += ["", BLOCK_CONTROL.rstrip("\n")]
     return "\n".join(out) + "\n"
 
@@ -159,9 +166,6 @@ bset_latch cq 0 i=v(set)*v(cq)
 """
 
 BLOCK_CONTROL = """\
-.control
-set num_threads=1
-
 * Temperature is swept outside the release of the pulls, so every point
 * starts from the last one and the cells keep their states. The points with
 * the pulls released are the odd ones.

@@ -140,6 +140,14 @@ xsae_2_3 sae_b sae_i vdd_buf vss inv
 .control
 set num_threads=1
 
+* only what the checks and currents below read; the look-ups take a third
+* of the run with every node saved
+save xrow.src xrow.xc0.q xrow.xc0.qb xrow.xc1.q xrow.xc1.qb xrow.xc2.q xrow.xc2.qb xrow.xc3.q
+save xrow.xc3.qb xrow.xc4.q xrow.xc4.qb xrow.xc5.q xrow.xc5.qb xrow.xc6.q xrow.xc6.qb xrow.xc7.q
+save xrow.xc7.qb xrow.xc8.q xrow.xc8.qb xrow.xc9.q xrow.xc9.qb xrow.xc10.q xrow.xc10.qb xrow.xc11.q
+save xrow.xc11.qb xrow.xc12.q xrow.xc12.qb xrow.xc13.q xrow.xc13.qb xrow.xc14.q xrow.xc14.qb xrow.xc15.q
+save xrow.xc15.qb vrow#branch vpchg#branch vfoot_on#branch vfoot_off#branch vdec#branch vcol#branch vbuf#branch
+
 * Temperature is swept outside the release of the pulls, so every point
 * starts from the last one and the cells keep their states. The points with
 * the pulls released are the odd ones.
