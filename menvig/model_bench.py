@@ -1,4 +1,4 @@
-"""Model bench: block runs at one corner, the real-number model built from them, and its idle current against the whole macro's."""
+"""Model bench: block runs at one corner, the real-number model built from them, and its figures against the whole macro's."""
 
 import math
 import os
@@ -15,6 +15,7 @@ TEMPS = (-40, 0, 25, 55, 85, 125)
 ROWS = 16
 COLUMNS = 16
 GRID_FIGURES = ("row_na", "footer_na", "decoder_na", "column_na", "buffer_na", "src_mv")
+HOLD_CELLS = 16
 
 # The sequencer's outputs leave it one clock-to-output after the edge, the
 # slow fall of the kit's sg13g2_dfrbp_1 (sg13g2_stdcell_slow_1p08V_125C.lib),
@@ -151,6 +152,28 @@ def parse_model(log):
     return single, curve
 
 
+def macro_read(log):
+    """Wrong outputs of the whole macro's read, and its access time in ns where there are none."""
+    errors = parse_print(log, "q_errors")
+    if errors < 0 or errors != round(errors):
+        raise BenchError(f"macro_read: q_errors = {errors:g} is not a count")
+    if errors > 0:
+        return int(errors), None
+    return 0, parse_print(log, "access_ns")
+
+
+def row_hold(folder):
+    """Lowest hold margin over the cells of the hold_margin deck's row, in mV."""
+    margins = []
+    for cell in range(HOLD_CELLS):
+        try:
+            first, second = cell_margin(folder / f"hold_q{cell}.dat", folder / f"hold_qb{cell}.dat")
+        except CurveError as error:
+            raise BenchError(f"macro_hold: {error}") from None
+        margins.append(1000.0 * min(first, second))
+    return min(margins)
+
+
 # arithmetic
 
 def word_errors(read, expected):
@@ -171,8 +194,21 @@ def word_errors(read, expected):
 def error_pct(model, transistors):
     """Magnitude of the model's error against the transistors, in percent."""
     if not transistors > 0:
-        raise BenchError(f"transistor idle current {transistors} is not positive")
+        raise BenchError(f"transistor figure {transistors} is not positive")
     return abs(model - transistors) / transistors * 100.0
+
+
+def offgrid_point(s, t):
+    """Supply and temperature halfway from grid point (s, t) to the next one up, or down at the top."""
+    def middle(points, k):
+        other = k + 1 if k + 1 < len(points) else k - 1
+        return (points[k] + points[other]) / 2
+    return round(middle(SUPPLIES, s), 6), middle(TEMPS, t)
+
+
+def hold_error_mv(model, transistors):
+    """The model's hold margin less the transistors', in mV: positive where the model is optimistic."""
+    return model - transistors
 
 
 def block_idle(grid, s, t):
@@ -223,10 +259,19 @@ def compose(deck, header, netlist):
     text = (ROOT / deck).read_text()
     title, _, body = text.partition("\n")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    body = body.replace("$PDK_ROOT", pdk)
+    body = body.replace("$PDK_ROOT", pdk).replace("$ROOT", str(ROOT))
     body = re.sub(r"^\.include (spice|build)/", lambda m: f".include {ROOT}/{m.group(1)}/", body,
                   flags=re.MULTILINE)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def header_at(text, supply, temp):
+    """A corner's header moved to another supply and temperature, its process and passives kept."""
+    text, temps = re.subn(r"^\.temp .*$", f".temp {temp:g}", text, flags=re.MULTILINE)
+    text, supplies = re.subn(r"^\.param vdd=.*$", f".param vdd={supply:g}", text, flags=re.MULTILINE)
+    if temps != 1 or supplies != 1:
+        raise BenchError(f"header: {temps} .temp and {supplies} vdd lines, 1 of each expected")
+    return text
 
 
 def first_point(deck):
@@ -235,6 +280,30 @@ def first_point(deck):
     if not marker or ".control" not in head:
         raise BenchError("idle.sp: can't find where its second operating point starts")
     return head + "\n.endc\n\n.end\n"
+
+
+def idle_saves():
+    """Save lines for what the idle deck's first point reads: supply, SRC, storage nodes and outputs."""
+    nodes = ["vdd", "vdd#branch"]
+    for row in range(ROWS):
+        nodes.append(f"xm.xarr.xr{row}.src")
+        for column in range(COLUMNS):
+            nodes += [f"xm.xarr.xr{row}.xc{column}.q", f"xm.xarr.xr{row}.xc{column}.qb"]
+    for column in range(COLUMNS):
+        nodes += [f"q{column}", f"xm.xcol{column}.xlat.qb"]
+    return "".join("save " + " ".join(nodes[k:k + 8]) + "\n" for k in range(0, len(nodes), 8))
+
+
+def idle_deck(header, netlist):
+    """The idle deck's first point at the header's supply and temperature."""
+    deck = first_point(compose("benches/idle.sp", header, netlist))
+    # Its checks read some 560 vectors one at a time, and with every node of
+    # the macro saved those look-ups took half the run. A node left out here
+    # stops the run with an error, so the list can't drift silently.
+    head, marker, tail = deck.partition("\ndc vset ")
+    if not marker:
+        raise BenchError("idle.sp: no sweep of vset")
+    return head + "\n" + idle_saves().rstrip("\n") + marker + tail
 
 
 def macro_idle(log):
@@ -277,7 +346,7 @@ def hold_margins(folder, grid):
     return margins
 
 
-def run_model(folder, supply, temp):
+def compile_model(folder):
     binary = folder / "model.vvp"
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-Wno-sensitivity-entire-array", "-o", str(binary),
@@ -286,11 +355,16 @@ def run_model(folder, supply, temp):
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog: {compile_run.stderr.strip()}")
+    return binary
+
+
+def run_model(folder, binary, name, supply, temp):
     run = subprocess.run(["vvp", "-n", str(binary), f"+menvig_params={folder / 'model.params'}",
                           f"+vdd={supply}", f"+temp={temp}"], capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(run.stdout + run.stderr)
+    log = folder / f"{name}.log"
+    log.write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "FATAL" in run.stdout or "ERROR" in run.stdout:
-        raise BenchError(f"model: vvp ended with status {run.returncode} (see {folder / 'model.log'})")
+        raise BenchError(f"{name}: vvp ended with status {run.returncode} (see {log})")
     return parse_model(run.stdout)
 
 
@@ -326,29 +400,54 @@ def main():
         hold = hold_margins(folder, grid)
         delays = read_delays(parse_edges(ngspice(folder, "model_read",
                                                  compose("benches/model_read.sp", header, netlist))))
-        macro_log = ngspice(folder, "macro_idle", first_point(compose("benches/idle.sp", header, netlist)))
-        macro_ua = macro_idle(macro_log)
+
+        # the whole macro at the corner, and its idle current between grid points
+        macro_ua = macro_idle(ngspice(folder, "macro_idle", idle_deck(header, netlist)))
+        off_supply, off_temp = offgrid_point(s, t)
+        off_header = folder / "header_offgrid.spice"
+        off_header.write_text(header_at(Path(header).read_text(), off_supply, off_temp))
+        macro_off_ua = macro_idle(ngspice(folder, "macro_idle_offgrid", idle_deck(off_header, netlist)))
+        macro_errors, macro_ns = macro_read(ngspice(folder, "macro_read",
+                                                    compose("benches/read_access.sp", header, netlist)))
+        ngspice(folder, "macro_hold", compose("benches/hold_margin.sp", header, netlist))
+        macro_mv = row_hold(folder)
 
         (folder / "model.params").write_text(params_text(grid, hold, delays, supply, temp))
-        model, curve = run_model(folder, supply, temp)
+        binary = compile_model(folder)
+        model, curve = run_model(folder, binary, "model", supply, temp)
+        model_off, _ = run_model(folder, binary, "model_offgrid", off_supply, off_temp)
         (folder / "idle_curve.csv").write_text(
             "temp_c,model_idle_ua\n" + "".join(f"{c:g},{i:.6g}\n" for c, i in curve))
+
+        figures = {
+            "idle_error_pct": error_pct(model["model_idle_ua"], macro_ua),
+            "model_idle_ua": model["model_idle_ua"],
+            "macro_idle_ua": macro_ua,
+            **block_idle(grid, s, t),
+            "src_idle_mv": grid[(s, t)]["src_mv"],
+            "offgrid_idle_error_pct": error_pct(model_off["model_idle_ua"], macro_off_ua),
+            "offgrid_vdd": off_supply,
+            "offgrid_temp": off_temp,
+            "model_offgrid_idle_ua": model_off["model_idle_ua"],
+            "macro_offgrid_idle_ua": macro_off_ua,
+            "model_access_ns": model["model_access_ns"],
+            **delays,
+            "model_read_errors": model["model_read_errors"],
+            "macro_read_errors": macro_errors,
+            "hold_error_mv": hold_error_mv(model["model_hold_mv"], macro_mv),
+            "model_hold_mv": model["model_hold_mv"],
+            "macro_hold_mv": macro_mv,
+            "cell_hold_mv": hold[(s, t)],
+        }
+        # A macro that reads its word wrong has no access time to compare, so
+        # the row on access_error_pct finds no figure and fails.
+        if macro_ns is not None:
+            figures["access_error_pct"] = error_pct(model["model_access_ns"], macro_ns)
+            figures["macro_access_ns"] = macro_ns
     except (BenchError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    figures = {
-        "idle_error_pct": error_pct(model["model_idle_ua"], macro_ua),
-        "model_idle_ua": model["model_idle_ua"],
-        "macro_idle_ua": macro_ua,
-        **block_idle(grid, s, t),
-        "src_idle_mv": grid[(s, t)]["src_mv"],
-        "model_access_ns": model["model_access_ns"],
-        **delays,
-        "model_read_errors": model["model_read_errors"],
-        "model_hold_mv": model["model_hold_mv"],
-        "cell_hold_mv": hold[(s, t)],
-    }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -166,3 +166,110 @@ def test_macro_idle_needs_settled_nodes():
         mb.macro_idle(log.replace("unsettled_nodes = 0.000000e+00", "unsettled_nodes = 3.000000e+00"))
     with pytest.raises(mb.BenchError):
         mb.macro_idle("idle_ua = 1.632720e+00\n")
+
+
+def test_offgrid_point_known_answer():
+    assert mb.offgrid_point(1, 2) == (pytest.approx(1.26), pytest.approx(40.0))
+    assert mb.offgrid_point(0, 0) == (pytest.approx(1.14), pytest.approx(-20.0))
+    assert mb.offgrid_point(2, 5) == (pytest.approx(1.26), pytest.approx(105.0))
+    # never on the grid, so the model has to blend
+    for s in range(len(mb.SUPPLIES)):
+        for t in range(len(mb.TEMPS)):
+            supply, temp = mb.offgrid_point(s, t)
+            with pytest.raises(mb.BenchError):
+                mb.grid_point(supply, temp)
+
+
+HEADER = ("* tt\n.lib /pdk/cornerMOSlv.lib mos_tt\n.lib /pdk/cornerRES.lib res_typ\n"
+          ".option seed=1\n.temp 25\n.param vdd=1.2\n")
+
+
+def test_header_at_keeps_process():
+    moved = mb.header_at(HEADER, 1.26, 40.0)
+    assert ".temp 40\n" in moved and ".param vdd=1.26\n" in moved
+    assert ".temp 25" not in moved and "vdd=1.2\n" not in moved
+    assert "mos_tt" in moved and "res_typ" in moved
+
+
+def test_header_at_needs_one_of_each():
+    with pytest.raises(mb.BenchError):
+        mb.header_at(HEADER.replace(".temp 25\n", ""), 1.26, 40.0)
+    with pytest.raises(mb.BenchError):
+        mb.header_at(HEADER + ".param vdd=1.2\n", 1.26, 40.0)
+
+
+def test_idle_deck_saves_what_it_reads():
+    deck = mb.idle_deck("header.spice", "cells.spice")
+    control = deck[deck.index(".control"):]
+    saves = [line for line in control.splitlines() if line.startswith("save ")]
+    nodes = [node for line in saves for node in line.split()[1:]]
+    assert len(nodes) == len(set(nodes)) == 2 + mb.ROWS * (1 + 2 * mb.COLUMNS) + 2 * mb.COLUMNS
+    for node in ("vdd#branch", "xm.xarr.xr15.src", "xm.xarr.xr0.xc15.qb", "q15", "xm.xcol0.xlat.qb"):
+        assert node in nodes
+    assert control.index("save ") < control.index("dc vset 1 0")
+    assert "every footer on" not in deck and deck.startswith("* Menvig idle")
+    assert ".include header.spice\n.include cells.spice\n" in deck
+
+
+def test_macro_read():
+    log = "access_fall_ns = 3.7\naccess_ns = 3.758100e+00\nq_errors = 0.000000e+00\n"
+    assert mb.macro_read(log) == (0, pytest.approx(3.7581))
+    # a wrong word has no access time, even where the deck printed one
+    assert mb.macro_read(log.replace("q_errors = 0.0", "q_errors = 2.0")) == (2, None)
+
+
+def test_macro_read_missing_or_garbled_fails():
+    with pytest.raises(mb.BenchError):
+        mb.macro_read("access_ns = 3.7\n")
+    with pytest.raises(mb.BenchError):
+        mb.macro_read("q_errors = 0\n")
+    with pytest.raises(mb.BenchError):
+        mb.macro_read("access_ns = 3.7\nq_errors = many\n")
+    with pytest.raises(mb.BenchError):
+        mb.macro_read("access_ns = 3.7\nq_errors = 0.5\n")
+
+
+def step_inverter(trip, vdd=1.0, points=241):
+    """Output at vdd below the trip and 0 above it, with a steep ramp between."""
+    curve = []
+    for i in range(points):
+        x = vdd * i / (points - 1)
+        curve.append((x, min(vdd, max(0.0, vdd / 2 - 1000.0 * (x - trip)))))
+    return curve
+
+
+def write_hold_cell(folder, cell, forward, backward):
+    for name, curve in ((f"hold_q{cell}.dat", forward), (f"hold_qb{cell}.dat", backward)):
+        (folder / name).write_text("".join(f" {x:.9e}  {y:.9e}\n" for x, y in curve))
+
+
+# With Q's inverter tripping at 0.3 V and QB's at 0.6 V the lobes are 0.3 V and
+# 0.6 V (1 V supply); every other cell has two 0.45 V lobes.
+@pytest.mark.parametrize("weak_cell", [0, mb.HOLD_CELLS - 1])
+@pytest.mark.parametrize("swap", [False, True])
+def test_row_hold_lowest(tmp_path, weak_cell, swap):
+    even = step_inverter(0.45)
+    weak = (step_inverter(0.3), step_inverter(0.6))
+    if swap:
+        weak = weak[::-1]
+    for cell in range(mb.HOLD_CELLS):
+        write_hold_cell(tmp_path, cell, *(weak if cell == weak_cell else (even, even)))
+    assert mb.row_hold(tmp_path) == pytest.approx(300.0, abs=5.0)
+
+
+def test_row_hold_missing_or_garbled_fails(tmp_path):
+    even = step_inverter(0.45)
+    for cell in range(mb.HOLD_CELLS - 1):
+        write_hold_cell(tmp_path, cell, even, even)
+    with pytest.raises(mb.BenchError):
+        mb.row_hold(tmp_path)
+    write_hold_cell(tmp_path, mb.HOLD_CELLS - 1, even, even)
+    assert mb.row_hold(tmp_path) == pytest.approx(450.0, abs=5.0)
+    (tmp_path / "hold_qb3.dat").write_text(" 0.0 1.0\n 0.1 x\n")
+    with pytest.raises(mb.BenchError):
+        mb.row_hold(tmp_path)
+
+
+def test_hold_error_sign():
+    assert mb.hold_error_mv(395.0, 391.0) == pytest.approx(4.0)
+    assert mb.hold_error_mv(391.0, 395.0) == pytest.approx(-4.0)
