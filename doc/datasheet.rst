@@ -467,6 +467,36 @@ The project's own rows, held like the specification's, also from run F3:
      - sf, 1.32 V, 125 C
      - extracted
 
+Three rows on the model came after run F3. They hold it against the whole
+macro where it interpolates, on access and on hold, and come from run G at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 18 14
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Model idle current against the whole macro's, halfway between grid
+       points
+     - within 25 %
+     - 4.4 %
+     - tt, 1.26 V, 40 C
+     - model against extracted
+   * - Model access time against the whole macro's read
+     - within 5 %
+     - 1.3 %
+     - sf
+     - model against extracted
+   * - Model hold margin less the whole row's, nominal
+     - -10 to 10 mV
+     - -1.0 mV
+     - ff_hot
+     - model against extracted
+
 Idle current against temperature
 --------------------------------
 
@@ -478,7 +508,9 @@ Idle current against temperature
 
 The model blends its block tables on a log scale between the grid points
 (1.08, 1.20 and 1.32 V; -40, 0, 25, 55, 85 and 125 C). At the points where
-the whole macro was run, it agrees within 0.1 %.
+the whole macro was run, it agrees within 0.1 %. Halfway between grid points
+it is within 4.4 % of the whole macro at every corner, the most at tt (4.4 %
+above at 1.26 V and 40 C), run G.
 
 Cell margins
 ------------
@@ -520,7 +552,9 @@ is not placed beside the core.
 
 The model takes its delays at one supply and temperature, the corner's own,
 and moves them to another supply by the alpha-power law. It holds them over
-temperature, so its access time away from that point is an estimate. The
+temperature, so its access time away from that point is an estimate. At the
+corner's own point it is 1.2 to 1.3 % shorter than the whole macro's read
+at every corner (run G). The
 access budget above is at ss_cold and 125 C, a point that the ``model`` bench
 in CI does not run, so it comes from run B outside CI.
 
@@ -544,3 +578,8 @@ Runs
    * - B
      - ``signoff sim signoff/menvig.toml model --corner ss_cold --at
        temp=125`` at f304a0d, outside CI
+   * - G
+     - ``signoff sim signoff/menvig.toml model --corner tt``, then
+       ``--corner`` ss_cold, ff_hot, sf and fs, one at a time, at f289f6e,
+       outside CI, and ``--corner ss_cold`` on a copy of f289f6e with the
+       planted word-line driver fault applied

@@ -604,6 +604,143 @@ an exit. A word-line driver with the select-line driver's 0.8 um pull-up,
 which is the planted circuit fault, gives 16 wrong bits at ss_cold, and
 0.10 ns of split before SAE at tt against 0.71 ns.
 
+Model against the whole macro
+-----------------------------
+
+At a corner's own supply and temperature the model's idle current is the sum
+of its block runs, and so is the whole macro's current, by Kirchhoff's
+current law. ``model_idle_agreement`` can only catch a block deck that biases
+its block differently from the macro there. Its access time was the slice's
+own figure and its hold margin the single cell's, and neither was held
+against a whole-macro bench. The ``model`` bench now makes three more
+comparisons at every corner it runs, each with its own row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 38 14
+
+   * - Row
+     - Figure
+     - Whole macro
+     - Limit
+   * - ``model_offgrid_idle_agreement``
+     - ``offgrid_idle_error_pct``
+     - First point of ``benches/idle.sp`` between grid points
+     - 25 %
+   * - ``model_access_agreement``
+     - ``access_error_pct``
+     - ``benches/read_access.sp``, where every output reads right
+     - 5 %
+   * - ``model_hold_agreement``
+     - ``hold_error_mv``, model less macro
+     - Nominal run of ``benches/hold_margin.sp``, lowest cell of the row
+     - -10 to 10 mV
+
+The point between grid points lies halfway from the corner's own point to
+the next grid point up in supply and in temperature, or down where the corner
+is at the top of a range. That is 1.26 V and 40 C at tt, 1.14 V and -20 C at
+ss_cold and sf, 1.26 V and 105 C at ff_hot, and 1.14 V and 105 C at fs. The
+whole macro runs there with the corner's own process and passive models, and
+only the supply and temperature of its header are moved. The model gives its
+figure there from its own log blend of the tables. A midpoint is where a
+blend of a curved table is farthest off.
+
+The idle row keeps the specification's 25 % for the model's idle current,
+since between grid points is where the model is used. 5 % on access is what
+signoff holds a cell's delay table to against ngspice. At the slowest read
+(4.185 ns at ss_cold and 125 C, run F3) that is 0.21 ns, a quarter of what
+is left under the 5 ns limit. 10 mV on hold is one step of both butterfly sweeps and
+a tenth of the 100 mV hold limit.
+
+A wrong read by the whole macro has no access time. The bench then prints
+``macro_read_errors`` and leaves ``access_error_pct`` out, so the access row
+fails for lack of a figure while the model's other figures still come out.
+No run has met that case yet. The planted word-line driver fault still gives
+16 wrong bits in the model at ss_cold, where the whole macro read its word,
+1.36 % slower than the model (run G of the datasheet).
+
+.. list-table:: The model against the whole macro, run G (schematic with the extracted cell and footer)
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Corner
+     - Point between grid points
+     - Idle, model / macro
+     - Access, model / macro
+     - Hold, model / macro
+   * - tt
+     - 1.26 V, 40 C
+     - 18.88 / 18.08 nA (4.4 %)
+     - 3.714 / 3.758 ns (1.2 %)
+     - 390.8 / 391.4 mV (-0.6)
+   * - ss_cold
+     - 1.14 V, -20 C
+     - 0.788 / 0.783 nA (0.6 %)
+     - 4.085 / 4.138 ns (1.3 %)
+     - 362.0 / 362.1 mV (-0.1)
+   * - ff_hot
+     - 1.26 V, 105 C
+     - 823.8 / 832.6 nA (1.1 %)
+     - 3.537 / 3.579 ns (1.2 %)
+     - 318.2 / 319.2 mV (-1.0)
+   * - sf
+     - 1.14 V, -20 C
+     - 2.893 / 2.799 nA (3.3 %)
+     - 3.907 / 3.959 ns (1.3 %)
+     - 355.5 / 355.5 mV (-0.1)
+   * - fs
+     - 1.14 V, 105 C
+     - 282.5 / 286.4 nA (1.4 %)
+     - 3.902 / 3.951 ns (1.2 %)
+     - 282.6 / 282.9 mV (-0.3)
+
+The slice runs 1.2 to 1.3 % faster than the whole
+macro, as in the error budget of the datasheet. The model's single cell, at
+the SRC level of its row run, holds within 1 mV of the row's weakest cell
+and below it at each corner.
+
+The three runs cost time at every corner and again under the planted fault.
+The idle deck's checks read some 560 vectors one at a time, and with every
+node of the macro saved those look-ups took half its run. The bench's copy of
+the first point now saves only what it reads: 17.4 s fell to 8.5 s at tt with
+every printed figure unchanged. The block deck saves only what it reads too,
+6.5 s to 4.5 s. The whole macro's first point at 1.14 V and -20 C needs about
+1,500 Newton iterations and gmin stepping, against 120 at ss_cold's own
+point, so it takes 30 s there, as it does at sf. The CPU time of the whole ``model`` bench,
+user and system time of one ``signoff sim`` command, in run G and with the
+same commands at 4c6026f:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25
+
+   * - Corner
+     - Before (4c6026f)
+     - With the comparisons
+   * - tt
+     - 35.6 s
+     - 72.0 s
+   * - ss_cold
+     - 31.5 s
+     - 74.5 s
+   * - ff_hot
+     - 30.9 s
+     - 56.9 s
+   * - sf
+     - 45.0 s
+     - 93.5 s
+   * - fs
+     - 30.6 s
+     - 60.2 s
+   * - All five
+     - 173.6 s
+     - 357.1 s
+
+The read of the whole macro is most of the difference (20 to 28 s), then the
+idle point between grid points (7 to 30 s) and the row's hold curves (1 s).
+The bench runs at five corners and again at five under the planted fault, so
+a CI pass grows by about 6 CPU-minutes.
+
 Sequencer setup at 800 MHz
 --------------------------
 
