@@ -24,12 +24,11 @@ xa2_buf a2 a2_src vdd vss sg13g2_buf_1
 xa3_buf a3 a3_src vdd vss sg13g2_buf_1
 xsel_buf sel_en sel_src vdd vss sg13g2_buf_4
 xwl_buf wl_en wl_src vdd vss sg13g2_buf_4
-xsel_inv sel_src sel_n vdd vss inv
 
-xdec a0 a1 a2 a3 sel_en sel_n wl_en
+xdec a0 a1 a2 a3 sel_en wl_en
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vrow vdd_dec vss row_decoder
++ vdd_dec vss row_decoder
 
 * bitlines held high through a precharge-like pull-up
 vbit bit 0 {vdd}

@@ -26,7 +26,7 @@ def split(text):
         elif line.startswith("x"):
             instance = line.split()[0]
             line, count = re.subn(r" VDD( VSS)? (\w+)$", rf" {supply_of(instance)}\1 \2", line)
-            if count != 1 and " vrow VSS " not in line:
+            if count != 1:
                 raise SystemExit(f"idle_split: no supply pins on {instance}")
         lines.append(line)
     return "\n".join(lines) + "\n"

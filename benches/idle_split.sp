@@ -146,14 +146,12 @@ foreach point idle footers_on
       let latch_na = latch_na + 1e9*abs(@n.xm.xcol{$c}.xlat.xm{$k}.nsg13_lv_pmos[ids])
     end
   end
-  let row_header_na = 1e9*abs(@n.xm.xdec.xhdr.xm1.nsg13_lv_pmos[ids])
   let columns_other_na = columns_na - access_na - sense_tail_na - write_stack_na - latch_na
 
   echo "point $point"
   print total_na array_na pull_down_na pull_up_na array_other_na access_na src_mean_mv
   print footer_na clamp_na decoder_na wl_driver_na sl_driver_na decoder_other_na
   print columns_na sense_tail_na write_stack_na latch_na columns_other_na buffers_na
-  print row_header_na
   let footers_on = 1
 end
 .endc

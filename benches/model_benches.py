@@ -12,23 +12,18 @@ BITLINE_OHM = 28.2
 ROW_OHM = 1.66
 
 
-def macro_buffers(supply, pins, rail):
-    """The macro's control buffers, as its top level has them, on the given pin nodes.
-
-    The output stages of WL_EN, PRE_N, WEN and SAE draw from the decoder's cut
-    supply, node `rail`.
-    """
+def macro_buffers(supply, pins):
+    """The macro's control buffers, as its top level has them, on the given pin nodes."""
     lines = []
     for k in range(4):
         buffer(lines, f"addr{k}", pins.get(f"a{k}", "vss"), f"a{k}_i", 1)
     buffer(lines, "sel", pins.get("sel_en", "vss"), "sel_en_i", 3)
-    buffer(lines, "wl", pins.get("wl_en", "vss"), "wl_en_i", 8, first=2, supply=rail)
-    buffer(lines, "pre", pins.get("pre_n", "vss"), "pre_n_i", 4, supply=rail)
+    buffer(lines, "wl", pins.get("wl_en", "vss"), "wl_en_i", 8, first=2)
+    buffer(lines, "pre", pins.get("pre_n", "vss"), "pre_n_i", 4)
     if "wen" in pins or not pins:
-        buffer(lines, "wen", pins.get("wen", "vss"), "wen_i", 4, supply=rail)
-    buffer(lines, "sae", pins.get("sae", "vss"), "sae_i", 4, supply=rail)
-    return [line.replace(" VDD VSS ", f" {supply} vss ").replace(f" {rail} VSS ", f" {rail} vss ")
-            for line in lines]
+        buffer(lines, "wen", pins.get("wen", "vss"), "wen_i", 4)
+    buffer(lines, "sae", pins.get("sae", "vss"), "sae_i", 4)
+    return [line.replace(" VDD VSS ", f" {supply} vss ") for line in lines]
 
 
 def blocks():
@@ -68,7 +63,7 @@ def blocks():
         node = f"xrow.xc{c}.qb" if c % 2 == 0 else f"xrow.xc{c}.q"
         out.append(f"bset{c} {node} 0 i=v(set)*(v({node})-v(vdd_row))")
     out += ["", BLOCK_FIXED.rstrip("\n"), "", "* the macro's control buffers, every pin low"]
-    out += macro_buffers("vdd_buf", {}, "dvrow")
+    out += macro_buffers("vdd_buf", {})
     out += ["", ".control", "set num_threads=1", "",
             "* only what the checks and currents below read; the look-ups take a third",
             "* of the run with every node saved"]
@@ -89,7 +84,7 @@ def read():
         out.append(f"xdrv_{pin} {pin} {source} vdrv vss sg13g2_buf_1")
     out += ["", "* the macro's control buffers; WEN stays low and is left out"]
     out += macro_buffers("vdd", {f"a{k}": f"a{k}" for k in range(4)}
-                         | {"sel_en": "sel_en", "pre_n": "pre_n", "wl_en": "wl_en", "sae": "sae"}, "vrow")
+                         | {"sel_en": "sel_en", "pre_n": "pre_n", "wl_en": "wl_en", "sae": "sae"})
     out += ["",
             "* column control lines across the 16 columns, column 15 at the far end,",
             "* the other columns' precharge and sense amplifiers as their loads"]
@@ -102,10 +97,10 @@ def read():
         out.append(f"xsa_load{c} bit bit {sae[c]} sa_out{c} sa_outb{c} vdd vss sense_amp")
     out += ["",
             "* row decoder, address 15",
-            "xdec a0_i a1_i a2_i a3_i sel_en_i sel_b wl_en_i",
+            "xdec a0_i a1_i a2_i a3_i sel_en_i wl_en_i",
             "+ " + " ".join(f"sl{r}" for r in range(N)),
             "+ " + " ".join(f"wl{r}" for r in range(N)),
-            "+ vrow vdd vss row_decoder",
+            "+ vdd vss row_decoder",
             "",
             "* Other rows: the decoder bench's loads. Their SL and WL stay low, so",
             "* these set no delay of the read."]
@@ -159,11 +154,11 @@ efoot_off foot_off 0 xrow.src 0 1
 vfoot_off foot_off foot_off_src 0
 xfoot_off foot_off_src neg vss row_footer
 
-* decoder with every input low; the buffers' output stages share its cut supply
-xdec vss vss vss vss vss vdd_dec vss
+* decoder with every input low
+xdec vss vss vss vss vss vss
 + dsl0 dsl1 dsl2 dsl3 dsl4 dsl5 dsl6 dsl7 dsl8 dsl9 dsl10 dsl11 dsl12 dsl13 dsl14 dsl15
 + dwl0 dwl1 dwl2 dwl3 dwl4 dwl5 dwl6 dwl7 dwl8 dwl9 dwl10 dwl11 dwl12 dwl13 dwl14 dwl15
-+ dvrow vdd_dec vss row_decoder
++ vdd_dec vss row_decoder
 
 * one column: precharge on, write driver and sense amplifier off
 xcol cbl cblb vss vss vss vss cq vdd_col vss column

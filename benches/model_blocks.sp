@@ -88,11 +88,11 @@ efoot_off foot_off 0 xrow.src 0 1
 vfoot_off foot_off foot_off_src 0
 xfoot_off foot_off_src neg vss row_footer
 
-* decoder with every input low; the buffers' output stages share its cut supply
-xdec vss vss vss vss vss vdd_dec vss
+* decoder with every input low
+xdec vss vss vss vss vss vss
 + dsl0 dsl1 dsl2 dsl3 dsl4 dsl5 dsl6 dsl7 dsl8 dsl9 dsl10 dsl11 dsl12 dsl13 dsl14 dsl15
 + dwl0 dwl1 dwl2 dwl3 dwl4 dwl5 dwl6 dwl7 dwl8 dwl9 dwl10 dwl11 dwl12 dwl13 dwl14 dwl15
-+ dvrow vdd_dec vss row_decoder
++ vdd_dec vss row_decoder
 
 * one column: precharge on, write driver and sense amplifier off
 xcol cbl cblb vss vss vss vss cq vdd_col vss column
@@ -113,29 +113,29 @@ xsel_2_1 sel_b sel_en_i vdd_buf vss inv
 xsel_2_2 sel_b sel_en_i vdd_buf vss inv
 xwl_1 vss wl_b vdd_buf vss inv
 xwl_1_1 vss wl_b vdd_buf vss inv
-xwl_2_0 wl_b wl_en_i dvrow vss inv
-xwl_2_1 wl_b wl_en_i dvrow vss inv
-xwl_2_2 wl_b wl_en_i dvrow vss inv
-xwl_2_3 wl_b wl_en_i dvrow vss inv
-xwl_2_4 wl_b wl_en_i dvrow vss inv
-xwl_2_5 wl_b wl_en_i dvrow vss inv
-xwl_2_6 wl_b wl_en_i dvrow vss inv
-xwl_2_7 wl_b wl_en_i dvrow vss inv
+xwl_2_0 wl_b wl_en_i vdd_buf vss inv
+xwl_2_1 wl_b wl_en_i vdd_buf vss inv
+xwl_2_2 wl_b wl_en_i vdd_buf vss inv
+xwl_2_3 wl_b wl_en_i vdd_buf vss inv
+xwl_2_4 wl_b wl_en_i vdd_buf vss inv
+xwl_2_5 wl_b wl_en_i vdd_buf vss inv
+xwl_2_6 wl_b wl_en_i vdd_buf vss inv
+xwl_2_7 wl_b wl_en_i vdd_buf vss inv
 xpre_1 vss pre_b vdd_buf vss inv
-xpre_2_0 pre_b pre_n_i dvrow vss inv
-xpre_2_1 pre_b pre_n_i dvrow vss inv
-xpre_2_2 pre_b pre_n_i dvrow vss inv
-xpre_2_3 pre_b pre_n_i dvrow vss inv
+xpre_2_0 pre_b pre_n_i vdd_buf vss inv
+xpre_2_1 pre_b pre_n_i vdd_buf vss inv
+xpre_2_2 pre_b pre_n_i vdd_buf vss inv
+xpre_2_3 pre_b pre_n_i vdd_buf vss inv
 xwen_1 vss wen_b vdd_buf vss inv
-xwen_2_0 wen_b wen_i dvrow vss inv
-xwen_2_1 wen_b wen_i dvrow vss inv
-xwen_2_2 wen_b wen_i dvrow vss inv
-xwen_2_3 wen_b wen_i dvrow vss inv
+xwen_2_0 wen_b wen_i vdd_buf vss inv
+xwen_2_1 wen_b wen_i vdd_buf vss inv
+xwen_2_2 wen_b wen_i vdd_buf vss inv
+xwen_2_3 wen_b wen_i vdd_buf vss inv
 xsae_1 vss sae_b vdd_buf vss inv
-xsae_2_0 sae_b sae_i dvrow vss inv
-xsae_2_1 sae_b sae_i dvrow vss inv
-xsae_2_2 sae_b sae_i dvrow vss inv
-xsae_2_3 sae_b sae_i dvrow vss inv
+xsae_2_0 sae_b sae_i vdd_buf vss inv
+xsae_2_1 sae_b sae_i vdd_buf vss inv
+xsae_2_2 sae_b sae_i vdd_buf vss inv
+xsae_2_3 sae_b sae_i vdd_buf vss inv
 
 .control
 set num_threads=1

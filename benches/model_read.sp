@@ -46,24 +46,24 @@ xsel_2_1 sel_b sel_en_i vdd vss inv
 xsel_2_2 sel_b sel_en_i vdd vss inv
 xwl_1 wl_en wl_b vdd vss inv
 xwl_1_1 wl_en wl_b vdd vss inv
-xwl_2_0 wl_b wl_en_i vrow vss inv
-xwl_2_1 wl_b wl_en_i vrow vss inv
-xwl_2_2 wl_b wl_en_i vrow vss inv
-xwl_2_3 wl_b wl_en_i vrow vss inv
-xwl_2_4 wl_b wl_en_i vrow vss inv
-xwl_2_5 wl_b wl_en_i vrow vss inv
-xwl_2_6 wl_b wl_en_i vrow vss inv
-xwl_2_7 wl_b wl_en_i vrow vss inv
+xwl_2_0 wl_b wl_en_i vdd vss inv
+xwl_2_1 wl_b wl_en_i vdd vss inv
+xwl_2_2 wl_b wl_en_i vdd vss inv
+xwl_2_3 wl_b wl_en_i vdd vss inv
+xwl_2_4 wl_b wl_en_i vdd vss inv
+xwl_2_5 wl_b wl_en_i vdd vss inv
+xwl_2_6 wl_b wl_en_i vdd vss inv
+xwl_2_7 wl_b wl_en_i vdd vss inv
 xpre_1 pre_n pre_b vdd vss inv
-xpre_2_0 pre_b pre_n_i vrow vss inv
-xpre_2_1 pre_b pre_n_i vrow vss inv
-xpre_2_2 pre_b pre_n_i vrow vss inv
-xpre_2_3 pre_b pre_n_i vrow vss inv
+xpre_2_0 pre_b pre_n_i vdd vss inv
+xpre_2_1 pre_b pre_n_i vdd vss inv
+xpre_2_2 pre_b pre_n_i vdd vss inv
+xpre_2_3 pre_b pre_n_i vdd vss inv
 xsae_1 sae sae_b vdd vss inv
-xsae_2_0 sae_b sae_i vrow vss inv
-xsae_2_1 sae_b sae_i vrow vss inv
-xsae_2_2 sae_b sae_i vrow vss inv
-xsae_2_3 sae_b sae_i vrow vss inv
+xsae_2_0 sae_b sae_i vdd vss inv
+xsae_2_1 sae_b sae_i vdd vss inv
+xsae_2_2 sae_b sae_i vdd vss inv
+xsae_2_3 sae_b sae_i vdd vss inv
 
 * column control lines across the 16 columns, column 15 at the far end,
 * the other columns' precharge and sense amplifiers as their loads
@@ -163,10 +163,10 @@ xpre_load14 bit bit pre_n_14 vdd precharge
 xsa_load14 bit bit sae_14 sa_out14 sa_outb14 vdd vss sense_amp
 
 * row decoder, address 15
-xdec a0_i a1_i a2_i a3_i sel_en_i sel_b wl_en_i
+xdec a0_i a1_i a2_i a3_i sel_en_i wl_en_i
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vrow vdd vss row_decoder
++ vdd vss row_decoder
 
 * Other rows: the decoder bench's loads. Their SL and WL stay low, so
 * these set no delay of the read.

@@ -16,12 +16,12 @@ COLUMN_CONTROL_UM = 88.0
 OUTPUT_UM = 45.0
 
 
-def buffer(lines, name, node_in, node_out, fanout, first=1, supply="VDD"):
-    """Two inverter stages, `first` and `fanout` inverters in parallel, the second on `supply`."""
+def buffer(lines, name, node_in, node_out, fanout, first=1):
+    """Two inverter stages, `first` and `fanout` inverters in parallel."""
     for k in range(first):
         lines.append(f"x{name}_1{'' if k == 0 else f'_{k}'} {node_in} {name}_b VDD VSS inv")
     for k in range(fanout):
-        lines.append(f"x{name}_2_{k} {name}_b {node_out} {supply} VSS inv")
+        lines.append(f"x{name}_2_{k} {name}_b {node_out} VDD VSS inv")
 
 
 def ladder(lines, name, node_start, taps, length_um):
@@ -52,16 +52,13 @@ def main(path):
     for k in range(4):
         buffer(lines, f"addr{k}", f"A{k}", f"a{k}_i", 1)
     buffer(lines, "sel", "SEL_EN", "sel_en_i", 3)
-
-    # WL_EN, PRE_N, WEN and SAE rise only while SEL_EN is high, so their
-    # output stages draw from the row drivers' cut supply
     # the word line's rise at the far cell sets the bitline split at SAE
-    buffer(lines, "wl", "WL_EN", "wl_en_i", 8, first=2, supply="vrow")
+    buffer(lines, "wl", "WL_EN", "wl_en_i", 8, first=2)
 
     lines += ["", "* column control buffers, one each for 16 columns"]
-    buffer(lines, "pre", "PRE_N", "pre_n_i", 4, supply="vrow")
-    buffer(lines, "wen", "WEN", "wen_i", 4, supply="vrow")
-    buffer(lines, "sae", "SAE", "sae_i", 4, supply="vrow")
+    buffer(lines, "pre", "PRE_N", "pre_n_i", 4)
+    buffer(lines, "wen", "WEN", "wen_i", 4)
+    buffer(lines, "sae", "SAE", "sae_i", 4)
 
     lines += ["", "* column control lines across the 16 columns"]
     pre = ladder(lines, "pre_n", "pre_n_i", COLUMNS, COLUMN_CONTROL_UM)
@@ -70,9 +67,9 @@ def main(path):
 
     lines += ["", "* row decoder"]
     lines.append(
-        "xdec a0_i a1_i a2_i a3_i sel_en_i sel_b wl_en_i "
+        "xdec a0_i a1_i a2_i a3_i sel_en_i wl_en_i "
         + " ".join(f"sl{r}" for r in range(ROWS)) + " "
-        + " ".join(f"wl{r}" for r in range(ROWS)) + " vrow VDD VSS row_decoder"
+        + " ".join(f"wl{r}" for r in range(ROWS)) + " VDD VSS row_decoder"
     )
 
     lines += ["", "* array, row 0 next to the columns"]

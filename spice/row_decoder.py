@@ -15,10 +15,10 @@ def main(path):
         "* row_decoder: 2+2 predecode, a NAND3 and a driver for every SL and WL",
         "* Typed out by spice/row_decoder.py; edit that script, not this file.",
         "",
-        ".subckt row_decoder A0 A1 A2 A3 SEL_EN SEL_N WL_EN",
+        ".subckt row_decoder A0 A1 A2 A3 SEL_EN WL_EN",
         "+ " + " ".join(f"SL{r}" for r in range(ROWS)),
         "+ " + " ".join(f"WL{r}" for r in range(ROWS)),
-        "+ VROW VDD VSS",
+        "+ VDD VSS",
         "",
         "* address complements",
     ]
@@ -40,20 +40,15 @@ def main(path):
     lines += [f"csel_en SEL_EN VSS {LINE_FF}f", f"cwl_en WL_EN VSS {LINE_FF}f"]
 
     lines += ["",
-              "* The SL and WL drivers draw from VROW, which the header cuts in idle.",
-              "* SEL_N falls with the select line, a phase before any word line rises.",
-              "* The macro's WL_EN, PRE_N, WEN and SAE buffers draw from VROW too.",
-              "xhdr SEL_N VROW VDD header",
-              "",
               "* row gates and drivers",
               "* SEL_EN arrives with the address, so the old row's SL can pulse for about",
               "* 0.2 ns while the predecode settles. WL_EN comes a phase later and cannot."]
     for r in range(ROWS):
         low, high = f"low{r % 4}", f"high{r // 4}"
         lines += [f"xsl{r}_nand {low} {high} SEL_EN sl{r}_n VDD VSS nand3",
-                  f"xsl{r} sl{r}_n SL{r} VROW VSS sl_driver",
+                  f"xsl{r} sl{r}_n SL{r} VDD VSS sl_driver",
                   f"xwl{r}_nand {low} {high} WL_EN wl{r}_n VDD VSS nand3",
-                  f"xwl{r} wl{r}_n WL{r} VROW VSS wl_driver",
+                  f"xwl{r} wl{r}_n WL{r} VDD VSS wl_driver",
                   ""]
     lines.append(".ends row_decoder")
     Path(path).write_text("\n".join(lines) + "\n")
