@@ -56,8 +56,8 @@ def main(path):
     buffer(lines, "wl", "WL_EN", "wl_en_i", 8, first=2)
 
     lines += ["", "* column control buffers, one each for 16 columns"]
-    buffer(lines, "pre", "PRE_N", "pre_n_i", 4)
-    buffer(lines, "wen", "WEN", "wen_i", 4)
+    buffer(lines, "pre", "PRE_N", "pre_n_i", 2)
+    buffer(lines, "wen", "WEN", "wen_i", 2)
     buffer(lines, "sae", "SAE", "sae_i", 4)
 
     lines += ["", "* column control lines across the 16 columns"]

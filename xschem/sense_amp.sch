@@ -84,7 +84,7 @@ N 180 20 320 20 {lab=VSS}
 N -180 140 180 140 {lab=VSS}
 N 0 260 0 360 {lab=VSS}
 N -1000 360 0 360 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 260 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 260 0 0 {name=M1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 140 0 0 {name=M2 l=0.18u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 1 {name=M3 l=0.18u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 20 0 1 {name=M4 l=0.26u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -17,7 +17,7 @@ N 20 0 20 30 {lab=Y}
 N 20 0 120 0 {lab=Y}
 N 20 60 20 120 {lab=VSS}
 N -120 120 20 120 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.35u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.35u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -120 0 0 0 {name=p1 lab=A}
 C {opin.sym} 120 0 0 0 {name=p2 lab=Y}
