@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "spice"))
-from menvig_macro import COLUMNS, COLUMN_CONTROL_UM, buffer, ladder  # noqa: E402
+from menvig_macro import COLUMNS, COLUMN_CONTROL_UM, FANOUT, WL_FIRST, buffer, ladder  # noqa: E402
 
 N = 16
 BITLINE_OHM = 28.2
@@ -17,12 +17,12 @@ def macro_buffers(supply, pins):
     lines = []
     for k in range(4):
         buffer(lines, f"addr{k}", pins.get(f"a{k}", "vss"), f"a{k}_i", 1)
-    buffer(lines, "sel", pins.get("sel_en", "vss"), "sel_en_i", 3)
-    buffer(lines, "wl", pins.get("wl_en", "vss"), "wl_en_i", 8, first=2)
-    buffer(lines, "pre", pins.get("pre_n", "vss"), "pre_n_i", 4)
+    buffer(lines, "sel", pins.get("sel_en", "vss"), "sel_en_i", FANOUT["sel"])
+    buffer(lines, "wl", pins.get("wl_en", "vss"), "wl_en_i", FANOUT["wl"], first=WL_FIRST)
+    buffer(lines, "pre", pins.get("pre_n", "vss"), "pre_n_i", FANOUT["pre"])
     if "wen" in pins or not pins:
-        buffer(lines, "wen", pins.get("wen", "vss"), "wen_i", 4)
-    buffer(lines, "sae", pins.get("sae", "vss"), "sae_i", 4)
+        buffer(lines, "wen", pins.get("wen", "vss"), "wen_i", FANOUT["wen"])
+    buffer(lines, "sae", pins.get("sae", "vss"), "sae_i", FANOUT["sae"])
     return [line.replace(" VDD VSS ", f" {supply} vss ") for line in lines]
 
 

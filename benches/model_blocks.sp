@@ -124,13 +124,9 @@ xwl_2_7 wl_b wl_en_i vdd_buf vss inv
 xpre_1 vss pre_b vdd_buf vss inv
 xpre_2_0 pre_b pre_n_i vdd_buf vss inv
 xpre_2_1 pre_b pre_n_i vdd_buf vss inv
-xpre_2_2 pre_b pre_n_i vdd_buf vss inv
-xpre_2_3 pre_b pre_n_i vdd_buf vss inv
 xwen_1 vss wen_b vdd_buf vss inv
 xwen_2_0 wen_b wen_i vdd_buf vss inv
 xwen_2_1 wen_b wen_i vdd_buf vss inv
-xwen_2_2 wen_b wen_i vdd_buf vss inv
-xwen_2_3 wen_b wen_i vdd_buf vss inv
 xsae_1 vss sae_b vdd_buf vss inv
 xsae_2_0 sae_b sae_i vdd_buf vss inv
 xsae_2_1 sae_b sae_i vdd_buf vss inv

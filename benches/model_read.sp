@@ -57,8 +57,6 @@ xwl_2_7 wl_b wl_en_i vdd vss inv
 xpre_1 pre_n pre_b vdd vss inv
 xpre_2_0 pre_b pre_n_i vdd vss inv
 xpre_2_1 pre_b pre_n_i vdd vss inv
-xpre_2_2 pre_b pre_n_i vdd vss inv
-xpre_2_3 pre_b pre_n_i vdd vss inv
 xsae_1 sae sae_b vdd vss inv
 xsae_2_0 sae_b sae_i vdd vss inv
 xsae_2_1 sae_b sae_i vdd vss inv

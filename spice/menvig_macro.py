@@ -15,6 +15,12 @@ FF_PER_UM = 0.15
 COLUMN_CONTROL_UM = 88.0
 OUTPUT_UM = 45.0
 
+# output inverters of each control buffer. PRE_N and WEN have a phase to
+# settle, so two are enough and leak half as much as SAE's four. The word
+# line's rise at the far cell sets the bitline split at SAE.
+FANOUT = {"sel": 3, "wl": 8, "pre": 2, "wen": 2, "sae": 4}
+WL_FIRST = 2
+
 
 def buffer(lines, name, node_in, node_out, fanout, first=1):
     """Two inverter stages, `first` and `fanout` inverters in parallel."""
@@ -51,14 +57,13 @@ def main(path):
     ]
     for k in range(4):
         buffer(lines, f"addr{k}", f"A{k}", f"a{k}_i", 1)
-    buffer(lines, "sel", "SEL_EN", "sel_en_i", 3)
-    # the word line's rise at the far cell sets the bitline split at SAE
-    buffer(lines, "wl", "WL_EN", "wl_en_i", 8, first=2)
+    buffer(lines, "sel", "SEL_EN", "sel_en_i", FANOUT["sel"])
+    buffer(lines, "wl", "WL_EN", "wl_en_i", FANOUT["wl"], first=WL_FIRST)
 
     lines += ["", "* column control buffers, one each for 16 columns"]
-    buffer(lines, "pre", "PRE_N", "pre_n_i", 2)
-    buffer(lines, "wen", "WEN", "wen_i", 2)
-    buffer(lines, "sae", "SAE", "sae_i", 4)
+    buffer(lines, "pre", "PRE_N", "pre_n_i", FANOUT["pre"])
+    buffer(lines, "wen", "WEN", "wen_i", FANOUT["wen"])
+    buffer(lines, "sae", "SAE", "sae_i", FANOUT["sae"])
 
     lines += ["", "* column control lines across the 16 columns"]
     pre = ladder(lines, "pre_n", "pre_n_i", COLUMNS, COLUMN_CONTROL_UM)

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {single tail: a stack
-costs 50 ps at ss_cold} 130 250 0 0 0.2 0.2 {}
+T {single tail: a stack costs 50 ps
+at ss_cold; 1 um keeps SAE light} 130 250 0 0 0.2 0.2 {}
 T {input pair: 0.43 um2,
 8 mV sigma of the pair} -240 205 0 1 0.2 0.2 {}
 T {matched to M2} 240 165 0 0 0.2 0.2 {}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {long pull-up: off in idle, 140 fF word line
-with 32 long access gates, wide for the split at SAE} 140 -75 0 0 0.2 0.2 {}
+with 32 long access gates; 4 um, as wider loads
+the NAND3 and leaks more for no earlier split} 140 -75 0 0 0.2 0.2 {}
 T {word line fall} 140 45 0 0 0.2 0.2 {}
 N -120 -120 20 -120 {lab=VDD}
 N 20 -120 20 -60 {lab=VDD}
