@@ -56,6 +56,14 @@ module menvig_model (
   // sequencer register clock to output, from the kit's slow Liberty
   real clock_to_q_ns = 0.398282;
 
+  // A write cut by reset at ss_cold, 1.08 V, 125 C (reset_access bench):
+  // counted from the sequencer's pins, the far word line falls below 0.1 V
+  // 2.30 ns after WL_EN, and precharge starts to turn on 0.52 ns after PRE_N
+  // (the footer, after SEL_EN, comes later). Both are held at every corner
+  // and supply, because the model bench does not measure them.
+  real word_line_off_ns = 2.30;
+  real release_ns = 0.52;
+
   // alpha-power law for the delays at another supply
   real threshold_v = 0.40;
   real alpha = 1.3;
@@ -212,17 +220,44 @@ module menvig_model (
     if (!SEL_EN || word_line_up_at < src_low_at) memory[A] = 'x;
   end
 
-  // A write fighting the precharge, or an address that moves under an open
-  // word line, leaves the rows it touches unknown.
+  // The word line is open from WL_EN until its far end is below 0.1 V.
+  realtime    word_line_fall = -1.0;
+  realtime    word_line_down_at = 0.0;
+  logic [3:0] open_row;
+
+  always @(posedge WL_EN) open_row = A;
+
+  // A write is taken as the word line closes. Write enable dropping while
+  // the word line is still open, or in the same instant, cuts it short.
+  always @(negedge WL_EN) begin
+    word_line_fall = $realtime;
+    word_line_down_at = $realtime + (clock_to_q_ns + word_line_off_ns) * 1ns;
+    if (WEN && PRE_N) memory[open_row] = D;
+  end
+
+  always @(negedge WEN) if (WL_EN || word_line_fall == $realtime) memory[open_row] = 'x;
+
+  // A write fighting the precharge leaves its row unknown.
   always @(posedge WEN) if (!PRE_N) memory[A] = 'x;
   always @(negedge PRE_N) if (WEN) memory[A] = 'x;
 
-  always @(A) if (WL_EN) for (int r = 0; r < ROWS; r++) memory[r] = 'x;
+  // Precharge or the footer let go while the word line is open disturb the
+  // open row, and an address that moves under it may open any row. A pin
+  // that moves in the same instant as WL_EN falls counts either way round.
+  function automatic bit open_at_release();
+    return WL_EN || $realtime + (clock_to_q_ns + release_ns) * 1ns < word_line_down_at;
+  endfunction
 
-  always @(negedge WL_EN) if (WEN && PRE_N) memory[A] = D;
+  always @(negedge SEL_EN) if (open_at_release()) memory[open_row] = 'x;
+  always @(negedge PRE_N) if (open_at_release()) memory[open_row] = 'x;
+  always @(A) if (open_at_release()) for (int r = 0; r < ROWS; r++) memory[r] = 'x;
 
   // read
-  realtime split_ready, sense_fire, data_valid;
+  realtime     split_ready, sense_fire, data_valid;
+  logic [15:0] word_sensed;
+  int          reads_started = 0;
+  int          reads_finished = 0;
+  bit          sense_cut = 1'b0;
 
   always @(posedge SAE) begin
     if (!WEN) begin
@@ -230,12 +265,25 @@ module menvig_model (
       sense_fire = $realtime + (clock_to_q_ns + delay(sae_ns, vdd)) * 1ns;
       data_valid = sense_fire + delay(sense_ns, vdd) * 1ns;
       access_ns = (data_valid - access_edge) / 1ns;
+      reads_started++;
+      sense_cut = 1'b0;
       Q <= #((sense_fire - $realtime)) 'x;
       // a sense amplifier fired before its split is ready latches noise
-      if (split_ready <= sense_fire && word_line_edge > access_edge)
-        Q <= #((data_valid - $realtime)) memory[A];
+      if (split_ready <= sense_fire && word_line_edge > access_edge) begin
+        word_sensed = memory[A];
+        reads_finished <= #((data_valid - $realtime)) reads_started;
+      end
     end
   end
+
+  always @(reads_finished) if (reads_finished == reads_started && !sense_cut) Q = word_sensed;
+
+  // SAE cut (by a reset) before the output latch has the word
+  always @(negedge SAE)
+    if ($realtime + clock_to_q_ns * 1ns < data_valid) begin
+      sense_cut = 1'b1;
+      Q <= #(clock_to_q_ns * 1ns) 'x;
+    end
 
   initial Q = 'x;
 

@@ -1,9 +1,10 @@
 // Drives the transistor macro from ngspice through d_cosim. It runs the
 // access sequencer from its own 800 MHz clock, plays a program of writes,
-// reads and clock-stopped retention windows, and counts every read bit that
-// differs from a reference copy of the memory (an unknown level counts too).
-// The deck states how many reads and writes its program must make, and every
-// bit of an access that did not run counts as an error.
+// reads, accesses cut by a reset and clock-stopped retention windows, and
+// counts every read bit that differs from a reference copy of the memory (an
+// unknown level counts too). The deck states how many reads, writes and
+// resets its program must make, and every bit of an access that did not run
+// counts as an error.
 `timescale 1ps/1ps
 
 module menvig_drive #(
@@ -14,7 +15,8 @@ module menvig_drive #(
 );
 
   localparam int STEPS = 256;
-  localparam logic [3:0] OP_END = 4'd0, OP_WRITE = 4'd1, OP_READ = 4'd2, OP_HOLD = 4'd3;
+  localparam logic [3:0] OP_END = 4'd0, OP_WRITE = 4'd1, OP_READ = 4'd2, OP_HOLD = 4'd3,
+                         OP_CUT_WRITE = 4'd4, OP_CUT_READ = 4'd5;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
@@ -51,10 +53,13 @@ module menvig_drive #(
   logic [15:0] memory [16];
   string       program_file, memory_file;
   int          expect_reads, expect_writes;
+  int          expect_resets = 0;
+  int          reset_ps = 0;
   int          missing_accesses;
   int          bit_errors = 0;
   int          reads = 0;
   int          writes = 0;
+  int          resets = 0;
 
   task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);
     @(negedge clk);
@@ -78,21 +83,51 @@ module menvig_drive #(
     @(posedge clk);
   endtask
 
+  // An access that rst_n cuts reset_ps after its access edge. rst_n stays low
+  // over one rising edge, and the sequencer takes a request again on the
+  // sixth edge after it rises. The word being written is then unknown.
+  task automatic cut_access(input logic write, input logic [3:0] address, input logic [15:0] data);
+    realtime access_edge;
+
+    @(negedge clk);
+    req  = 1'b1;
+    we   = write;
+    addr = address;
+    din  = data;
+    @(posedge clk);
+    access_edge = $realtime;
+    @(negedge clk);
+    req = 1'b0;
+
+    #(access_edge + reset_ps - $realtime) rst_n = 1'b0;
+    if (write) memory[address] = 'x;
+    resets++;
+    @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    repeat (5) @(posedge clk);
+  endtask
+
   initial begin
     if (!$value$plusargs("program:%s", program_file) || !$value$plusargs("memory:%s", memory_file)
         || !$value$plusargs("reads:%d", expect_reads) || !$value$plusargs("writes:%d", expect_writes)) begin
       $display("menvig_drive: +program:FILE, +memory:FILE, +reads:N and +writes:N are required");
       $finish;
     end
+    void'($value$plusargs("resets:%d", expect_resets));
+    if ($value$plusargs("reset_ps:%d", reset_ps) && reset_ps <= PERIOD_PS / 2) begin
+      $display("menvig_drive: +reset_ps must be over half a clock period");
+      $finish;
+    end
     for (int i = 0; i < STEPS; i++) plan[i] = '0;
     $readmemh(program_file, plan);
     $readmemh(memory_file, memory);
 
-    // reset with the clock running, then play the program
+    // Reset with the clock running, then play the program. The sequencer
+    // takes its first request on the sixth edge after rst_n rises.
     clock_on = 1'b1;
     repeat (2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
-    repeat (2) @(posedge clk);
+    repeat (5) @(posedge clk);
 
     for (int i = 0; i < STEPS && plan[i][23:20] != OP_END; i++) begin
       case (plan[i][23:20])
@@ -108,16 +143,21 @@ module menvig_drive #(
           clock_on = 1'b1;
           repeat (2) @(posedge clk);
         end
+        OP_CUT_WRITE, OP_CUT_READ:
+          if (reset_ps > 0) cut_access(plan[i][23:20] == OP_CUT_WRITE, plan[i][19:16], plan[i][15:0]);
+          else bit_errors = bit_errors + 16;
         default: bit_errors = bit_errors + 16;
       endcase
     end
 
     missing_accesses = (reads > expect_reads ? reads - expect_reads : expect_reads - reads)
-                     + (writes > expect_writes ? writes - expect_writes : expect_writes - writes);
+                     + (writes > expect_writes ? writes - expect_writes : expect_writes - writes)
+                     + (resets > expect_resets ? resets - expect_resets : expect_resets - resets);
     bit_errors += 16 * missing_accesses;
 
     $display("\nreads = %0d", reads);
     $display("writes = %0d", writes);
+    if (expect_resets > 0 || resets > 0) $display("resets = %0d", resets);
     $display("missing_accesses = %0d", missing_accesses);
     $display("bit_errors = %0d", bit_errors);
 

@@ -43,7 +43,9 @@ module menvig_model_corner;
   initial begin
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "no +vdd");
     if (!$value$plusargs("temp=%f", temp_c)) $fatal(1, "no +temp");
+    // the sequencer takes its first request on the sixth edge after reset
     #2000 rst_n = 1'b1;
+    repeat (5) @(posedge clk);
 
     access(1'b1, WORD);
     access(1'b0, 16'd0);

@@ -11,9 +11,12 @@ module menvig_seq_bench;
   localparam int CYCLE_LIMIT = 200000;
   localparam int REPORT_LIMIT = 20;
   localparam int RESET_DELAY_PS = 500;
+  localparam int HELD_EDGES = 4;   // rising edge after rst_n falls that clears the held outputs
+  localparam int READY_EDGES = 6;  // rising edge after rst_n rises that takes the first request
 
   // sequencer and macro
   logic        clk = 1'b0;
+  bit          clock_on = 1'b1;
   logic        rst_n;
   logic        req = 1'b0;
   logic        we = 1'b0;
@@ -24,6 +27,8 @@ module menvig_seq_bench;
   logic [15:0] d_q;
   logic        sel_en, wl_en, pre_n, wen, sae, busy;
   logic [25:0] outputs;
+  logic [5:0]  held;
+  logic [19:0] fast;
   logic [15:0] q;
 
   real vdd = 1.08;
@@ -40,10 +45,14 @@ module menvig_seq_bench;
     .Q(q), .vdd, .temp_c, .idle_ua, .access_ns, .hold_mv
   );
 
-  // every reset value is 0
+  // Every reset value is 0. A reset clears the fast outputs at once and the
+  // held ones on the fourth rising edge after it.
   assign outputs = {a_q, d_q, sel_en, wl_en, pre_n, wen, sae, busy};
+  assign held = {a_q, sel_en, pre_n};
+  assign fast = {d_q, wl_en, wen, sae, busy};
 
-  always #(PERIOD_PS / 2) clk = ~clk;
+  // the clock stops low
+  always #(PERIOD_PS / 2) if (clock_on || clk) clk = ~clk;
 
   // failure count
   int failures = 0;
@@ -78,6 +87,12 @@ module menvig_seq_bench;
   int reads_expected = 0;
   int reads_checked = 0;
   int resets = 0;
+
+  // rising edges since rst_n last fell and rose
+  int          edges_since_fall = 0;
+  int          edges_since_rise = 0;
+  bit          clearing = 1'b0;
+  logic [5:0]  held_at_reset;
 
   task automatic start_access();
     active = 1'b1;
@@ -159,22 +174,25 @@ module menvig_seq_bench;
   // The reference samples every output just before each edge, so a cycle is
   // seen with the values the macro had through it.
   always @(posedge clk) begin : monitor
-    logic        idle_edge;
-    logic [24:0] held;
+    logic        idle_edge, settled;
+    logic [24:0] previous;
 
     if (checking) check_known("at a clock edge");
     idle_edge = !busy && !req;
-    held = outputs[25:1];
+    settled = !clearing;
+    previous = outputs[25:1];
+    if (edges_since_fall < HELD_EDGES) edges_since_fall++;
+    if (rst_n === 1'b1 && edges_since_rise < READY_EDGES) edges_since_rise++;
 
     if (rst_n === 1'b1) begin
       if (active) observe_phase();
-      else if ({sel_en, wl_en, pre_n, wen, sae} !== 5'b0)
+      else if (settled && {sel_en, wl_en, pre_n, wen, sae} !== 5'b0)
         fail($sformatf("controls between accesses: sel_en %b wl_en %b pre_n %b wen %b sae %b",
                        sel_en, wl_en, pre_n, wen, sae));
 
       if (active && phase == LAST_PHASE) finish_access();
 
-      if (req && (!active || phase == LAST_PHASE)) begin
+      if (req && (!active || phase == LAST_PHASE) && edges_since_rise >= READY_EDGES) begin
         start_access();
         -> accepted;
       end else if (active) begin
@@ -185,31 +203,42 @@ module menvig_seq_bench;
 
     #1;
     if (checking) check_known("after a clock edge");
-    if (rst_n !== 1'b1) begin
-      if (checking && outputs !== '0) fail($sformatf("outputs %b in reset", outputs));
-    end else begin
+    if (clearing && edges_since_fall >= HELD_EDGES) begin
+      if (checking && held !== '0)
+        fail($sformatf("held outputs %b on rising edge %0d after a reset", held, HELD_EDGES));
+      clearing = 1'b0;
+    end
+    if (rst_n === 1'b1) begin
       if (busy !== active) fail($sformatf("busy %b, expected %b", busy, active));
-      if (idle_edge && outputs[25:1] !== held)
-        fail($sformatf("outputs moved between accesses: %b to %b", held, outputs[25:1]));
+      if (idle_edge && settled && outputs[25:1] !== previous)
+        fail($sformatf("outputs moved between accesses: %b to %b", previous, outputs[25:1]));
     end
   end
 
-  // An access cut by reset can leave any row unknown, because its address
-  // clears while the word line may still be open.
+  // An access cut by reset leaves only the row being written unknown. Every
+  // other row must keep its word, and the reset test reads them all back.
   always @(negedge rst_n) begin
-    if (active)
-      for (int r = 0; r < WORDS; r++) known[r] = 1'b0;
+    if (active && access_write) known[access_address] = 1'b0;
     active = 1'b0;
     phase = 0;
+    held_at_reset = held;
+    edges_since_fall = 0;
+    clearing = 1'b1;
   end
 
-  // reset values held
+  always @(posedge rst_n) edges_since_rise = 0;
+
+  // In reset the fast outputs are 0, and the held ones keep their values
+  // until they clear together.
   always @(negedge rst_n or outputs) begin
     #1;
     if (checking && rst_n !== 1'b1) begin
       check_known("in reset");
-      if (outputs !== '0) fail($sformatf("outputs %b in reset", outputs));
+      if (fast !== '0)
+        fail($sformatf("d_q %h wl_en %b wen %b sae %b busy %b in reset", d_q, wl_en, wen, sae, busy));
     end
+    if (checking && clearing && held !== held_at_reset && held !== '0)
+      fail($sformatf("held outputs %b after a reset, %b before it", held, held_at_reset));
   end
 
   // phase order, once the controls settle
@@ -222,9 +251,10 @@ module menvig_seq_bench;
     end
   end
 
+  // clock periods, counted with the clock stopped too
   int cycles = 0;
 
-  always @(posedge clk) begin
+  always #(PERIOD_PS) begin
     cycles++;
     if (cycles > CYCLE_LIMIT) begin
       fail($sformatf("no end after %0d cycles", CYCLE_LIMIT));
@@ -349,49 +379,91 @@ module menvig_seq_bench;
     repeat (2) @(negedge clk);
   endtask
 
-  // Reset in every phase of a write and of a read, then a write and a read
-  // of the same row.
+  // Every row read back, after writing the row that a cut write left unknown.
+  // The first request is raised as soon as rst_n is high, so it also checks
+  // the edge on which the sequencer takes it.
+  task automatic read_back(input bit rewrite, input logic [3:0] address);
+    if (rewrite) access(1'b1, address, draw_word(), 1'b1);
+    for (int a = 0; a < WORDS; a++) access(1'b0, a, draw_word(), a < WORDS - 1);
+    settle(1);
+  endtask
+
+  // Reset in every phase of a write and of a read, with pulses that end
+  // before the next edge, span two edges and outlast the chain.
   task automatic reset_test();
     realtime start;
     logic [3:0] address;
-    logic [15:0] word;
+
+    for (int a = 0; a < WORDS; a++) access(1'b1, a, draw_word(), a < WORDS - 1);
+    settle(1);
 
     for (int p = 0; p <= LAST_PHASE; p++)
       for (int kind = 0; kind < 2; kind++) begin
         address = draw(WORDS);
-        word = draw_word();
 
         @(negedge clk);
         req = 1'b1;
         we = kind;
         addr = address;
-        din = ~word;
+        din = draw_word();
         @(accepted);
         start = $realtime;
         #(PERIOD_PS / 4) req = 1'b0;
         #(start + p * PERIOD_PS + RESET_DELAY_PS - $realtime) rst_n = 1'b0;
         resets++;
 
-        repeat (2) @(posedge clk);
-        @(negedge clk) rst_n = 1'b1;
-        repeat (2) @(negedge clk);
+        case ((p + kind) % 3)
+          0: #(PERIOD_PS / 4) rst_n = 1'b1;
+          1: begin
+            repeat (2) @(posedge clk);
+            @(negedge clk) rst_n = 1'b1;
+          end
+          default: begin
+            repeat (HELD_EDGES + 2) @(posedge clk);
+            @(negedge clk) rst_n = 1'b1;
+          end
+        endcase
 
-        access(1'b1, address, word, 1'b1);
-        access(1'b0, address, draw_word());
-        settle(1);
+        read_back(kind, address);
       end
+
+    // With the clock stopped a reset drops the fast outputs, and the held
+    // ones wait for the clock to run again.
+    for (int kind = 0; kind < 2; kind++) begin
+      address = draw(WORDS);
+      @(negedge clk);
+      req = 1'b1;
+      we = kind;
+      addr = address;
+      din = draw_word();
+      @(accepted);
+      #(PERIOD_PS / 4) req = 1'b0;
+      @(posedge clk) #(PERIOD_PS / 4) clock_on = 1'b0;
+      #(4 * PERIOD_PS) rst_n = 1'b0;
+      resets++;
+      #(8 * PERIOD_PS);
+      if (held !== held_at_reset)
+        fail($sformatf("held outputs %b with the clock stopped, %b at the reset", held, held_at_reset));
+      rst_n = 1'b1;
+      #(2 * PERIOD_PS);
+      if (held !== held_at_reset)
+        fail($sformatf("held outputs %b with the clock stopped, %b at the reset", held, held_at_reset));
+      clock_on = 1'b1;
+      read_back(kind, address);
+    end
   endtask
 
   initial begin
     void'($value$plusargs("seed=%d", seed));
     $display("bench: seed %0d", seed);
 
+    // The held outputs are unknown until the reset clears them.
     #1;
     rst_n = 1'b0;
-    checking = 1'b1;
-    repeat (2) @(posedge clk);
+    repeat (HELD_EDGES) @(posedge clk);
+    #1 checking = 1'b1;
+    check_known("after the first reset");
     @(negedge clk) rst_n = 1'b1;
-    repeat (2) @(negedge clk);
 
     // the slowest point first
     set_point(1.08, 125.0);

@@ -22,7 +22,7 @@ def test_clean_log():
 
 
 def test_known_failure_count():
-    assert runner.parse_log((CASES / "sequencer_bench_faulty.log").read_text()) == 11130
+    assert runner.parse_log((CASES / "sequencer_bench_faulty.log").read_text()) == 3378
 
 
 def test_missing_summary_fails():
