@@ -22,8 +22,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 STIMULI := build/benches/harness.inc build/benches/checkerboard.mem build/benches/checkerboard.check build/benches/array.force \
-  $(foreach bench,checkerboard full_array read_access supply_current,build/benches/$(bench).hex) \
-  $(foreach bench,checkerboard full_array read_access supply_current idle,build/benches/$(bench).ic build/benches/$(bench).force)
+  $(foreach bench,checkerboard full_array read_access supply_current reset_access,build/benches/$(bench).hex) \
+  $(foreach bench,checkerboard full_array read_access supply_current reset_access idle,build/benches/$(bench).ic build/benches/$(bench).force)
 
 .PHONY: all netlists seq stimuli generated layout checkerboard test pytest signoff clean
 

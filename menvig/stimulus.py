@@ -14,7 +14,7 @@ PLAN_STEPS = 256
 NEIGHBOUR_ROW = ROWS - 2
 WORD_MASK = (1 << COLUMNS) - 1
 
-OP_WRITE, OP_READ, OP_HOLD = 1, 2, 3
+OP_WRITE, OP_READ, OP_HOLD, OP_CUT_WRITE, OP_CUT_READ = 1, 2, 3, 4, 5
 
 # Clock-stopped retention window, in units of 100 ns. SRC settles within
 # microseconds at 125 C but takes milliseconds at -40 C, so every corner holds
@@ -104,6 +104,20 @@ def read_access_program():
     return [step(OP_READ, CRITICAL_ROW)]
 
 
+def reset_access_program():
+    """A read of the critical row and a write of its neighbour, each cut by a
+    reset, then the neighbour written again and every row read.
+
+    q starts at the critical row's word, so whatever the cut read leaves in
+    it, the first full read (row 0, the complement) must flip every bit.
+    """
+    start = checkerboard_memory()
+    steps = [step(OP_CUT_READ, CRITICAL_ROW), step(OP_CUT_WRITE, NEIGHBOUR_ROW, start[NEIGHBOUR_ROW] ^ WORD_MASK)]
+    steps += [step(OP_WRITE, NEIGHBOUR_ROW, start[NEIGHBOUR_ROW])]
+    steps += [step(OP_READ, r) for r in range(ROWS)]
+    return steps
+
+
 def supply_current_program():
     """Eight rows each written inverse and read back, at 100 MHz."""
     start = checkerboard_memory()
@@ -130,6 +144,7 @@ PROGRAMS = {
     "full_array": full_array_program,
     "read_access": read_access_program,
     "supply_current": supply_current_program,
+    "reset_access": reset_access_program,
 }
 
 

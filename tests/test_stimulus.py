@@ -46,7 +46,7 @@ def read_words(steps, memory):
 
 def test_every_read_flips_every_bit():
     memory = stimulus.checkerboard_memory()
-    for name in ("checkerboard", "full_array", "read_access", "supply_current"):
+    for name in ("checkerboard", "full_array", "read_access", "supply_current", "reset_access"):
         words = read_words(stimulus.PROGRAMS[name](), memory)
         q = words[0] ^ 0xFFFF
         for word in words:
@@ -104,3 +104,32 @@ def test_one_high_node_per_cell():
     assert "xm.xarr.xr15.xc0.q" in nodes
     assert "xm.xarr.xr15.xc1.qb" in nodes
     assert "xm.xarr.xr15.xc0.qb" not in nodes
+
+
+def test_reset_program_reads_every_row_after_the_cuts():
+    steps = [decode(s) for s in stimulus.reset_access_program()]
+    cuts = [(op, row) for op, row, _ in steps if op in (stimulus.OP_CUT_READ, stimulus.OP_CUT_WRITE)]
+    assert cuts == [(stimulus.OP_CUT_READ, 15), (stimulus.OP_CUT_WRITE, 14)]
+    last_cut = max(i for i, (op, _, _) in enumerate(steps) if op in (stimulus.OP_CUT_READ, stimulus.OP_CUT_WRITE))
+    after = steps[last_cut + 1:]
+    assert sorted(row for op, row, _ in after if op == stimulus.OP_READ) == list(range(16))
+    # the row whose write was cut is written again before it is read
+    rewrite = [i for i, (op, row, _) in enumerate(after) if op == stimulus.OP_WRITE and row == 14]
+    read = [i for i, (op, row, _) in enumerate(after) if op == stimulus.OP_READ and row == 14]
+    assert len(rewrite) == 1 and rewrite[0] < read[0]
+
+
+def test_reset_program_cut_write_flips_its_row():
+    memory = stimulus.checkerboard_memory()
+    steps = [decode(s) for s in stimulus.reset_access_program()]
+    cut_write = [(row, data) for op, row, data in steps if op == stimulus.OP_CUT_WRITE]
+    assert cut_write == [(14, memory[14] ^ 0xFFFF)]
+
+
+def test_reset_program_q_starts_at_the_cut_read():
+    # the cut read is not a read that returns a word, so q starts at the
+    # complement of the first full read, which is the cut row's own word
+    memory = stimulus.checkerboard_memory()
+    first = stimulus.first_read_word(stimulus.reset_access_program(), memory)
+    assert first == memory[0]
+    assert first ^ 0xFFFF == memory[15]
