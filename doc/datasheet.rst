@@ -149,13 +149,14 @@ The macro is the sequencer ``menvig_seq`` and the transistor block
    * - ``rst_n``
      - in
      - sequencer
-     - asynchronous reset, active low; clears every register and leaves the
-       macro idle
+     - asynchronous reset, active low; ends the access under way and leaves
+       the macro idle (see Reset)
    * - ``req``
      - in
      - sequencer
      - starts an access on a rising ``clk`` edge when ``busy`` is low or in
-       the access's last cycle
+       the access's last cycle, and not before the sixth rising edge after
+       ``rst_n`` rises
    * - ``we``
      - in
      - sequencer
@@ -236,7 +237,7 @@ to back at 100 MHz. That edge is the access edge, phase 0.
    * - ``req``, ``we``, ``addr``, ``din``
      - The flow times them as changing 0.25 ns (20 % of the clock period)
        after a rising ``clk`` edge, at the slow and fast corners with a 5 %
-       derate: setup slack 0.056 ns, hold slack 0.177 ns (run F3).
+       derate: setup slack 0.066 ns, hold slack 0.133 ns (run R3).
    * - ``busy``
      - needed 0.25 ns before the next rising edge, in the same run
    * - ``q`` after a read
@@ -254,6 +255,73 @@ to back at 100 MHz. That edge is the access edge, phase 0.
    A read of the far word at ss_cold, 1.08 V, 125 C (``read_access``, run
    F3, extracted). SRC of the row falls from its idle level before the word
    line rises, and the bitlines have split well before SAE.
+
+Reset
+-----
+
+``rst_n`` is asynchronous. As it falls, ``wl_en``, ``wen``, ``sae``,
+``d_q`` and ``busy`` clear at once, so the word line, the write drivers and
+the sense amplifiers let go without waiting for the clock. ``sel_en``,
+``pre_n`` and ``a_q`` keep their values until a chain of four flip-flops
+clears them on the fourth rising ``clk`` edge after ``rst_n`` fell, 3.75 to
+5 ns later at 800 MHz. Until then the row's footer stays closed, precharge
+stays off and the decoder keeps its row, so nothing but the falling word
+line touches the array. At ss_cold, 1.08 V, 125 C the far word line of a
+write cut by reset is below 0.1 V 2.70 ns after ``rst_n`` falls, and
+precharge turns on 0.93 ns after the edge that clears ``pre_n``, at least
+4.68 ns after ``rst_n`` (run R2, extracted).
+
+What a reset does to the access under way:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 22 28
+
+   * - Access
+     - Row accessed
+     - Every other row
+     - ``q``
+   * - write
+     - unknown (the old word, the new one or a mix), so it must be written
+       again
+     - kept
+     - unchanged
+   * - read
+     - kept
+     - kept
+     - not valid until the next read
+   * - none
+     - kept
+     - kept
+     - unchanged
+
+After ``rst_n`` rises, the sequencer takes its first request on the sixth
+rising ``clk`` edge. A request held high before then waits, and ``busy``
+stays low. The rising edge of ``rst_n`` is synchronized, so it may come at
+any time.
+
+With the clock stopped, a reset still clears ``wl_en``, ``wen``, ``sae``,
+``d_q`` and ``busy`` at once, but ``sel_en``, ``pre_n`` and ``a_q`` hold
+until the clock runs again. They clear on its fourth rising edge after
+``rst_n`` fell, whether or not ``rst_n`` is still low. No word line is open
+meanwhile, so no data is lost, but if the reset cut an access, that row's
+footer stays closed and its bitlines float with precharge off. The row then
+leaks as with its footer on until the clock returns. At power-up the chain
+and the held outputs are unknown until the clock has run, so ``rst_n`` must
+stay low over at least four rising ``clk`` edges.
+
+``sequencer_bench`` resets the sequencer in every phase of a read and of a
+write, with pulses that end before the next edge, span two edges and
+outlast the chain, and twice with the clock stopped. After each reset it
+reads every row back through the model and fails on any word other than
+the one being written that changed. ``reset_access`` cuts a read of row 15
+and a write of row 14 of the whole macro 3 ns after their access edges,
+when the far word line of the cut row is at 96.8 % of VDD or more, writes
+row 14 again and reads all 16 rows back. It read no wrong bit at ss_cold,
+125 C or at ff_hot, -40 C (run R1, extracted), in 167 and 209 CPU seconds.
+The sequencer with its reset chain went through the stock flow with no
+route violation, setup slack 0.066 ns and hold slack 0.133 ns at the slow
+and fast corners with the 5 % derate (run R3).
 
 Electrical characteristics
 --------------------------
@@ -303,7 +371,8 @@ notes.
 Each row below gives the worst value over the corners that its limit names,
 with the corner where it was found.
 
-The specification's rows, all from run F3:
+The specification's rows, from run F3 except the sequencer's slack, which
+is from run R3 with the reset chain of the section above:
 
 .. list-table::
    :header-rows: 1
@@ -376,12 +445,12 @@ The specification's rows, all from run F3:
      - stock flow
    * - Sequencer setup slack, 800 MHz, 5 % derate
      - at least 0
-     - 0.056 ns
+     - 0.066 ns
      - slow and fast together
      - stock flow
    * - Sequencer hold slack, 5 % derate
      - at least 0
-     - 0.177 ns
+     - 0.133 ns
      - slow and fast together
      - stock flow
 
@@ -524,6 +593,10 @@ temperature, so its access time away from that point is an estimate. The
 access budget above is at ss_cold and 125 C, a point that the ``model`` bench
 in CI does not run, so it comes from run B outside CI.
 
+The reset rows of ``reset_access`` and the flow with the reset chain were
+run on their own (runs R1 and R3), not yet in a whole CI pass, so the CPU
+figures of run F3 do not count them.
+
 The sense amplifier's noise was not estimated. Its offset comes from the
 30-sample mismatch run alone. The passive corners do not scale the extracted
 capacitance of the cells' own wiring (design notes, "Corner crossings").
@@ -544,3 +617,15 @@ Runs
    * - B
      - ``signoff sim signoff/menvig.toml model --corner ss_cold --at
        temp=125`` at f304a0d, outside CI
+   * - R1
+     - ``signoff sim signoff/menvig.toml reset_access --corner ss_cold --at
+       temp=125``, and the same with ``--corner ff_hot --at temp=-40``, at
+       25ae986, outside CI
+   * - R2
+     - R1 at ss_cold and 125 C with the deck's save line widened to the cut
+       rows' word, select and storage nodes and the column controls, and the
+       same with ``rtl/menvig_seq.sv`` of 4c6026f, also at ff_hot and -40 C,
+       outside CI
+   * - R3
+     - ``signoff sim signoff/menvig.toml sequencer_flow --corner tt`` at
+       25ae986, outside CI

@@ -634,3 +634,40 @@ read and two on a write, and the checkerboard writes and reads back at every
 corner. It costs precharge charge in every read. A wider NAND3 pull-up would
 load WL_EN_i and delay the rise that sets the split, so the two have to be
 traded in one run. That has not been done.
+
+Reset in the middle of an access
+--------------------------------
+
+The first sequencer cleared every register as ``rst_n`` fell, so ``sel_en``,
+``pre_n`` and ``a_q`` fell together with ``wl_en``. In ``reset_access`` with
+that sequencer (run R2 of the datasheet, ss_cold, 1.08 V, 125 C), precharge
+turned on 0.92 ns and SL of the cut row crossed half VDD 1.29 ns after
+``rst_n`` fell, while the far word line of the cut write was still above
+0.1 V until 2.45 ns. The address moved to row 0 on the same edge.
+
+Now a chain of four flip-flops holds ``sel_en``, ``pre_n`` and ``a_q`` until
+the fourth rising edge after the reset, and only ``wl_en``, ``wen``, ``sae``,
+``d_q`` and ``busy`` clear at once. In the same run the far word line is
+below 0.1 V 2.70 ns after ``rst_n`` and precharge turns on 5.43 ns after it.
+With the reset just before a clock edge the clear comes 3.75 ns after it, so
+at least 1.98 ns of margin remains. We first held ``d_q`` as well, which put
+the chain's clear behind the enable on the input path and left -0.018 ns of
+setup slack. ``d_q`` now clears at once, since the write drivers are off by
+then and only the row being written sees it, and the flow gives +0.066 ns
+(run R3).
+
+The old order did not lose a bit on transistors. ``reset_access`` with the
+sequencer of 4c6026f read every row right at ss_cold, 125 C and at ff_hot,
+-40 C (run R2). Precharge on under an open word line is a read with the
+bitlines held high, and SRC rises slowly once the footer opens, so the cells
+kept their data in these runs. The new order removes the hazard rather than
+relying on that margin. The model holds the far word line's fall (2.30 ns
+from the WL_EN pin) and the precharge's turn-on (0.52 ns from the PRE_N pin)
+from run R2 at every corner, and marks the open row unknown when the footer
+or precharge lets go first, so ``sequencer_bench`` fails on the old order
+and on the planted fault that clears the held outputs from the chain's first
+stage.
+
+``reset_access`` takes 167 CPU seconds at ss_cold, 125 C and 209 at ff_hot,
+-40 C (run R1), for two cut accesses, one write and 16 reads in 201.5 ns of
+transient.
