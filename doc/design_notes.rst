@@ -770,7 +770,9 @@ captures at SAE, precharge returns three phases after WL_EN falls on a
 read and two on a write, and the checkerboard writes and reads back at every
 corner. It costs precharge charge in every read. A wider NAND3 pull-up would
 load WL_EN_i and delay the rise that sets the split, so the two have to be
-traded in one run. That has not been done.
+traded in one run. That has not been done. The pull-up is now 4.0 um (see
+Idle current against the footers-on current), and the ``decoder`` bench at
+ss_cold gives a word-line fall of 0.93 ns where it gave 1.12 ns.
 
 Reset in the middle of an access
 --------------------------------
@@ -808,3 +810,232 @@ stage.
 ``reset_access`` takes 167 CPU seconds at ss_cold, 125 C and 209 at ff_hot,
 -40 C (run R1), for two cut accesses, one write and 16 reads in 201.5 ns of
 transient.
+
+Idle current against the footers-on current
+-------------------------------------------
+
+The specification's stretch row holds the idle current to 30 % of the same
+macro with every footer held on, at 125 C. At 4c6026f the ratio was met at
+ff_hot (0.256) and fs (0.226) and missed at tt (0.308), ss_cold (0.395) and sf
+(0.499). The footers only act on the cells, so every nanoampere they do not
+reach stays in both currents and pulls the ratio toward 1.
+
+Split by block
+~~~~~~~~~~~~~~
+
+``make idle-split`` runs ``benches/idle_split.sp`` outside CI on a copy of
+the macro in which the array, the decoder, the columns and the pin buffers
+each draw through their own ammeter. It also sums the drain current of the
+off devices by path, at the idle point and with every SL forced high. The
+access column is what the bitlines feed into the cells' low nodes, and it is
+part of the columns' supply. The latch column is the set and reset pull-ups
+of the 16 output latches.
+
+.. list-table:: Idle / footers-on current at 125 C by block and path, nA, at 4c6026f (schematic with the extracted cell and footer)
+   :header-rows: 1
+
+   * - Corner
+     - Total
+     - Array
+     - Pull-down
+     - Pull-up
+     - Access
+     - Decoder
+     - WL drivers
+     - SL drivers
+     - Columns
+     - Sense tail
+     - Latch pull-ups
+     - Buffers
+   * - ff_hot
+     - 1633 / 6373
+     - 903 / 1782
+     - 789 / 1610
+     - 75 / 75
+     - 20 / 3910
+     - 273 / 244
+     - 136 / 136
+     - 26 / 0.1
+     - 378 / 4269
+     - 172 / 172
+     - 55 / 55
+     - 79 / 79
+   * - fs
+     - 553 / 2452
+     - 338 / 708
+     - 327 / 688
+     - 4.4 / 4.4
+     - 8.2 / 1542
+     - 69 / 64
+     - 23 / 23
+     - 3.8 / 0.0
+     - 130 / 1664
+     - 75 / 75
+     - 6.1 / 6.1
+     - 16 / 16
+   * - tt
+     - 356 / 1156
+     - 180 / 383
+     - 162 / 356
+     - 10 / 10
+     - 2.1 / 607
+     - 81 / 72
+     - 41 / 41
+     - 7.2 / 0.0
+     - 77 / 682
+     - 39 / 39
+     - 13 / 13
+     - 18 / 18
+   * - ss_cold
+     - 66 / 167
+     - 21 / 46
+     - 16 / 39
+     - 1.9 / 1.9
+     - 0.2 / 80
+     - 28 / 25
+     - 12 / 12
+     - 2.0 / 0.0
+     - 12 / 91
+     - 4.6 / 4.6
+     - 2.9 / 2.9
+     - 5.1 / 5.1
+   * - sf
+     - 277 / 555
+     - 81 / 154
+     - 48 / 118
+     - 28 / 28
+     - 0.5 / 220
+     - 114 / 99
+     - 74 / 74
+     - 14 / 0.0
+     - 53 / 272
+     - 13 / 13
+     - 26 / 26
+     - 29 / 29
+
+At sf the footers cut the access current from 220 to 0.5 nA and the
+pull-down current from 118 to 48 nA. The cells' pull-ups (28 nA) and
+everything outside the array (195 nA in idle, 181 nA footers on) hardly
+move. The array alone has a ratio of about 0.22, so the macro reaches 0.30
+only if the rest falls below about 44 nA, a quarter of what it was. The
+largest pieces at sf are the word-line drivers' pull-ups (74 nA), the pin
+buffers (29 nA), the output latches' set and reset pull-ups (26 nA), the rest
+of the decoder (26 nA) and the sense amplifiers' tails (13 nA). At ff_hot the
+cells' pull-downs dominate (789 nA in idle), and the footers only halve them,
+because the off pull-down sees SRC at its source and its gate alike. A
+narrower pull-down would cut them, but the footer must then shrink with it to
+keep ``footer_off_ratio`` under 0.2, and the footer cannot shrink without
+lifting ``footer_read_src`` over 80 mV (see Footer off current over 20% of
+the row at 125 C).
+
+Attempts
+~~~~~~~~
+
+Each attempt was judged by ``signoff sim signoff/menvig.toml idle --corner
+sf,tt,ff_hot,fs,ss_cold --at temp=125 -j 5`` and by ``read_access`` at
+ss_cold, 1.08 V and 125 C, outside CI, on the schematic with the extracted
+cell and footer. The table gives idle current in uA and the ratio. The reads
+are of the 0x5555 word only, as the bench read before the coupled word was
+added (see the line values measured from the drawn core).
+
+.. list-table:: Idle current and ratio at 125 C, and the read at ss_cold, 1.08 V, 125 C
+   :header-rows: 1
+
+   * - Attempt
+     - sf
+     - tt
+     - ff_hot
+     - fs
+     - ss_cold
+     - Read access, split at SAE
+   * - 4c6026f
+     - 0.277, 0.499
+     - 0.356, 0.308
+     - 1.633, 0.256
+     - 0.553, 0.226
+     - 0.066, 0.395
+     - 4.185 ns, 146 mV (run F3)
+   * - 1, cut driver supply (8 um, 0.13 um)
+     - 0.195, 0.403
+     - 0.305, 0.274
+     - 1.493, 0.239
+     - 0.521, 0.215
+     - 0.0435, 0.297
+     - 4.187 ns, 133 mV
+   * - 1b, the same at 12 um, 0.25 um
+     - 0.190, 0.396
+     - 0.303, 0.273
+     - 1.479, 0.237
+     - 0.520, 0.215
+     - 0.0440, 0.299
+     - 4.188 ns, 130 mV
+   * - 2, 1 at 8 um, 0.25 um, and the latches' pull-ups cut
+     - 0.174, 0.375
+     - 0.295, 0.267
+     - 1.445, 0.233
+     - 0.516, 0.213
+     - 0.0419, 0.288
+     - 4.350 ns, 119 mV
+   * - 3, 1b and the control buffers on the cut supply
+     - 0.170, 0.369
+     - 0.292, 0.266
+     - 1.438, 0.232
+     - 0.515, 0.213
+     - 0.0406, 0.282
+     - 4.241 ns, 123 mV
+   * - 4, plain sizing (in the design)
+     - 0.244, 0.468
+     - 0.324, 0.288
+     - 1.520, 0.243
+     - 0.514, 0.213
+     - 0.0573, 0.362
+     - 4.167 ns, 128 mV
+   * - 5, plain sizing taken further
+     - 0.228, 0.450
+     - 0.308, 0.278
+     - 1.465, 0.236
+     - 0.496, 0.207
+     - 0.0526, 0.342
+     - 4.183 ns, 108 mV
+
+1. A PMOS header between VDD and the supply of the 32 SL and WL drivers,
+   gated by the first inverter of the SEL_EN pin buffer. SEL_EN rises a phase
+   before any word line, so the header is on long before a driver switches,
+   and a reset holds SEL_EN until the word line is down. The drivers' leakage
+   at sf fell from 88 to 8 nA, which is all that the off header lets
+   through, but the header's on resistance took 13 mV of the split at SAE.
+   A 12 um header at 0.25 um (1b) leaked a little less for the same read.
+2. With an 8 um, 0.25 um row header, the output latches' set and reset
+   pull-ups drew from a second cut supply, one header for all 16 columns. It
+   saved 12 nA at sf but cost 0.16 ns of read access, because the 16 latches
+   fire together through it. The sense tails cannot be cut the same way:
+   with SAE low the latch NMOS are on and keep the tail's drain at VDD
+   through the output reset devices, whatever supplies the input reset.
+3. On top of 1b, the output stages of the WL_EN, PRE_N, WEN and SAE buffers
+   on the cut supply, since those pins rise only while SEL_EN is high. This
+   gave the lowest ratio at sf, 0.369, at 54 ps of access.
+4. Plain sizing. The word-line driver's pull-up went from 5.6 to 4.0 um, the
+   sense tail from 1.5 to 1.0 um, and the PRE_N and WEN buffers from four
+   output inverters to two. The smaller pull-up loads the NAND3 less, so the
+   word line still starts early, and the lighter SAE line gets SAE to the
+   last column 48 ps sooner. Read access fell from 4.185 to 4.167 ns while
+   the split at SAE fell from 146 to 128 mV. A 4.8 um pull-up kept 133 mV
+   for 11 nA more at sf. The sense offset at ff_hot and
+   -40 C went from 12.5 to 12.2 mV sigma. The checkerboard at tt and at
+   ss_cold, 125 C, the column and decoder benches at ss_cold and the reads at
+   ff_hot and sf, -40 C gave no error.
+5. The same taken to 3.0 um and 0.75 um saved another 17 nA at sf but left a
+   108 mV split, 16 mV over the 92 mV that the offset needs, with the read
+   stretch row still to come. It was not taken.
+
+Attempts 1 to 3 are not in the design. The specification makes the switched
+row virtual ground the macro's one leakage technique and keeps every other
+block plain, and a switched supply for the decoder and the buffers is a
+second one, which was taken out once before (see Row decoder speed and
+leakage). They stay here because they show how far the periphery can go:
+even with them the ratio at sf is 0.369. Attempt 4 is in the design. With
+it the row is met at tt, ff_hot and fs and missed at sf (0.468) and ss_cold
+(0.362). What is left outside the array at sf is spread over many small
+pieces, each of which costs access time. The cells' own share would need a
+narrower pull-down with a stacked or longer footer, which means drawing the
+core again.
