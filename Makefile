@@ -21,7 +21,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-STIMULI := build/benches/harness.inc build/benches/checkerboard.mem build/benches/checkerboard.check build/benches/array.force \
+STIMULI := build/benches/harness.inc build/benches/read_access_coupled.inc build/benches/checkerboard.mem build/benches/checkerboard.check build/benches/array.force \
   $(foreach bench,checkerboard full_array read_access supply_current,build/benches/$(bench).hex) \
   $(foreach bench,checkerboard full_array read_access supply_current idle,build/benches/$(bench).ic build/benches/$(bench).force)
 
@@ -55,9 +55,13 @@ $(STIMULI) &: menvig/stimulus.py
 
 # regular netlists and benches are typed out by scripts; this
 # keeps each in step with its script
+# spice/array_lines.json is measured on the drawn core, so a moved line
+# fails here until the file is measured again and committed
 generated: spice/menvig_macro.py spice/array_netlists.py benches/margin_benches.py \
-  spice/row_decoder.py benches/model_benches.py
+  spice/row_decoder.py benches/model_benches.py menvig/measure_lines.py layout
 	@mkdir -p build/spice build/margin build/model_benches
+	$(PYTHON) -m menvig.measure_lines build/layout build/spice/array_lines.json
+	cmp build/spice/array_lines.json spice/array_lines.json
 	$(PYTHON) benches/model_benches.py build/model_benches
 	cmp build/model_benches/model_blocks.sp benches/model_blocks.sp
 	cmp build/model_benches/model_read.sp benches/model_read.sp

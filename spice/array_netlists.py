@@ -1,60 +1,92 @@
 #!/usr/bin/env python3
-"""Types out spice/sram_row.sp and spice/sram_array.sp from the wire estimates below,
-and spice/sram_array_lvs.sp, the drawn core's cells and footers for LVS."""
+"""Types out spice/sram_row.sp and spice/sram_array.sp from the lines measured on the drawn
+core (spice/array_lines.json), and spice/sram_array_lvs.sp, the drawn core's cells and footers for LVS."""
 
+import json
 import sys
 from pathlib import Path
 
 CELLS = 16
 ROWS = 16
-
-# Wire resistance from the drawn core's widths and the kit's typical sheet and
-# contact values (Magic extraction rules): Metal1 0.110 ohm/sq, Metal2 and
-# Metal3 0.088 ohm/sq, Cont 17 ohm, poly contact 15 ohm, Via1 and Via2 9 ohm.
-# The cell pitch is 4.9 um along a row and 3.765 um along a column.
-WL_CELL_OHM = 2.45          # Metal1 0.22 um wide, 4.9 um
-WL_ENTRY_OHM = 13.6         # Metal3 0.22 x 11.6 um past footer and dummy, 2 Via2 and 2 Via1
-SRC_CELL_OHM = 0.19         # Metal2 2.24 um wide, 4.9 um
-SRC_TAP_OHM = 9.1           # 2 Cont to a Metal1 bar, 16 Via1 up to the line
-FOOTER_SRC_OHM = 4.5        # line over the dummy column, 3 drain columns of 2 Cont and 2 Via1
-FOOTER_VSS_OHM = 6.5        # 2 source columns of 2 Cont, 4 Via1 to the VSS spine
-VSS_CELL_OHM = 1.8          # Metal1 rail 0.3 um wide, 4.9 um
-BITLINE_ROW_OHM = 1.66      # Metal3 0.2 um wide, 3.765 um
-BITLINE_TAP_OHM = 35        # Cont, Via1 and Via2 stacked
-SPINE_ROW_OHM = 0.28        # VSS spine, Metal2 1.2 um wide, 3.765 um
-
-# Wires that are drawn but lie outside the extracted cells: the word line's
-# Metal3 entry, the source line over the dummy column and each bitline over the
-# two dummy rows. Their capacitance is estimated from the extracted cell (1.0 fF
-# of bitline a row).
-WL_ENTRY_FF = 1.2
-SRC_DUMMY_FF = 1.5
-BITLINE_DUMMY_FF = 1.0
+LINES = Path(__file__).resolve().parent / "array_lines.json"
 
 ROW_HEADER = """\
 * sram_row: 16 cells on one source line, footer and clamp at the word-line driver end
-* Typed out by spice/array_netlists.py; edit that script, not this file.
+* Typed out by spice/array_netlists.py from spice/array_lines.json; edit neither.
 
-* The cells are drawn and simulated as extracted, with their own wire
-* capacitance. Only the resistance of the row's lines is added here, from the
-* drawn widths: word line 2.45 ohm a cell after a 13.6 ohm entry, source line
-* 0.19 ohm a cell with a 9.1 ohm tap to each cell and 4.5 ohm to the footer,
-* and the footer's source 6.5 ohm from the VSS spine.
+* The cells and footer are simulated as extracted, with their own wire
+* capacitance. The resistance of the row's lines, and the capacitance that
+* the drawn array has beyond its tiled cells, are measured on the drawn core.
+* Each resistor is written as squares of metal and cuts, so that it follows
+* the kit's resistor corner.
 """
 
 ARRAY_HEADER = """\
 * sram_array: 16 rows on shared bitlines, xr0 beside the column periphery
-* Typed out by spice/array_netlists.py; edit that script, not this file.
+* Typed out by spice/array_netlists.py from spice/array_lines.json; edit neither.
 
-* Bitlines run on Metal3 across the rows, 1.66 ohm a row, with a 35 ohm tap
-* to each cell and a dummy row at each end. The VSS spine feeds the rows from
-* the row 0 end, 0.28 ohm a row.
+* Bitlines run on Metal3 across the rows, with a tap at each cell, and the
+* VSS spine feeds the rows from the row 0 end. The capacitors are what the
+* extracted array has beyond its tiled cells: the coupling of BLB to the next
+* column's BL, the rest of the BL to BLB coupling, and a ground share that
+* is negative where a neighbour takes fringe that a lone cell puts to ground.
 """
 
 LVS_HEADER = """\
 * sram_array for LVS: the drawn core's cells and footers, with no wire loads
 * Typed out by spice/array_netlists.py; edit that script, not this file.
 """
+
+# The corner comes from the kit's resistor and capacitor sections that every
+# run loads: res_bcs, res_typ and res_wcs set rsh_rsil to 6.02, 7.0 and 7.98,
+# and cap_bcs, cap_typ and cap_wcs set cap_cpara to 0.9, 1.0 and 1.1.
+CORNER_PARAMS = """\
+.param line_res = {rsh_rsil > 7.49 ? 1 : (rsh_rsil < 6.51 ? -1 : 0)}
+.param line_cap = {cap_cpara > 1.05 ? 1 : (cap_cpara < 0.95 ? -1 : 0)}"""
+
+SHEETS = {"metal1": "ohm_m1", "metal2": "ohm_m2", "metal3": "ohm_m3",
+          "cont": "ohm_cont", "pc": "ohm_pc", "via1": "ohm_via1", "via2": "ohm_via2"}
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def corner_params(lines):
+    out = ["* kit corner of the lines, and sheet and cut resistance in ohms (Magic's", "* typical, high and low styles)",
+           CORNER_PARAMS]
+    table = lines["resistance_ohm"]
+    for key, name in SHEETS.items():
+        high, typical, low = (number(table[style][key]) for style in ("high", "typical", "low"))
+        out.append(f".param {name} = {{line_res > 0 ? {high} : (line_res < 0 ? {low} : {typical})}}")
+    return out
+
+
+def wire(layer, count):
+    """Squares of a metal, or cuts of a via in parallel, as an expression."""
+    if layer in ("metal1", "metal2", "metal3"):
+        return f"{number(count)}*{SHEETS[layer]}"
+    return SHEETS[layer] if count == 1 else f"{SHEETS[layer]}/{count}"
+
+
+def series(parts):
+    return "{" + " + ".join(wire(layer, count) for layer, count in parts if count) + "}"
+
+
+def parallel(columns):
+    branches = [" + ".join(wire(layer, count) for layer, count in column.items()) for column in columns]
+    return "1/(" + " + ".join(f"1/({branch})" for branch in branches) + ")"
+
+
+def capacitor(lines, key, share, index=None):
+    """A capacitor value for each cap corner, in farads."""
+    values = {}
+    for style in ("high", "typical", "low"):
+        value = lines["capacitance_ff"][style][key]
+        if index is not None:
+            value = value[index]
+        values[style] = number(value / share * 1e-15)
+    return f"{{line_cap > 0 ? {values['high']} : (line_cap < 0 ? {values['low']} : {values['typical']})}}"
 
 
 def ports(prefix, count):
@@ -71,69 +103,103 @@ def array_ports(header):
             ""]
 
 
-def row():
-    lines = [ROW_HEADER,
-             f".subckt sram_row {ports('BL', CELLS)}",
-             f"+ {ports('BLB', CELLS)}",
-             "+ WL SL VDD VSS",
-             "",
-             "* footer and clamp",
-             "xf src SL vss_ft row_footer",
-             f"rft vss_ft VSS {FOOTER_VSS_OHM}",
-             "",
-             "* word line"]
-    lines.append(f"rwl_in WL wl_in {WL_ENTRY_OHM}")
-    lines.append(f"cwl_in wl_in VSS {WL_ENTRY_FF}f")
-    for k in range(CELLS):
-        lines.append(f"rwl{k} {'wl_in' if k == 0 else f'wl{k - 1}'} wl{k} {WL_CELL_OHM}")
+def row(lines):
+    measured = lines["row"]
+    select = measured["select_line"]
+    word = measured["word_line"]
+    source = measured["source_line"]
+    ground = measured["ground"]
+    tap = lines["bitline"]["tap"]
 
-    lines += ["", "* source line, src at the footer"]
-    source = [f"src_l{k}" for k in range(CELLS)]
-    lines.append(f"rsl0 src src_l0 {FOOTER_SRC_OHM}")
-    lines.append(f"csl_dummy src_l0 VSS {SRC_DUMMY_FF}f")
+    out = [ROW_HEADER,
+           f".subckt sram_row {ports('BL', CELLS)}",
+           f"+ {ports('BLB', CELLS)}",
+           "+ WL SL VDD VSS",
+           ""]
+    out += corner_params(lines)
+
+    out += ["", "* select line to the footer's gate contacts",
+            "rsel SL sl_in " + series([("metal3", select["metal3"]), ("via2", select["via2"]),
+                                       ("via1", select["via1"]), ("metal1", select["metal1"]),
+                                       ("pc", select["pc"])]),
+            f"csel sl_in VSS {capacitor(lines, 'select_line', 1)}"]
+
+    out += ["", "* footer and clamp, their sources through the rail to the spine's vias",
+            "xf src sl_in vss_ft row_footer",
+            "rvia VSS vss_rail " + series([("via1", ground["spine_via1"])]),
+            "rft vss_ft vss_rail " + series([("cont", ground["cont"]), ("metal1", ground["footer_metal1"])])]
+
+    out += ["", "* word line: Metal3 entry and via stack, then Metal1 from gate to gate"]
+    entry = word["entry"]
+    out.append("rwl_in WL wl_in " + series([("metal3", entry["metal3"]), ("via2", entry["via2"]),
+                                            ("metal2", entry["metal2"]), ("via1", entry["via1"])]))
+    nodes = ["wl_in"] + [f"wl{k}" for k in range(CELLS)]
+    for k in range(CELLS):
+        out.append(f"rwl{k} {nodes[k]} {nodes[k + 1]} " + series([("metal1", word["cells"][k])]))
+    for node in nodes:
+        out.append(f"c{node} {node} VSS {capacitor(lines, 'word_line', len(nodes))}")
+
+    out += ["", "* source line, src at the footer's drains"]
+    drains = [{"cont": column["cont"], "via1": column["via1"]} for column in source["footer"]]
+    out.append(f"rsl0 src src_l0 {{{parallel(drains)} + {wire('metal2', source['cells'][0])}}}")
     for k in range(1, CELLS):
-        lines.append(f"rsl{k} {source[k - 1]} {source[k]} {SRC_CELL_OHM}")
-
-    lines += ["", "* VSS line"]
+        out.append(f"rsl{k} src_l{k - 1} src_l{k} " + series([("metal2", source["cells"][k])]))
     for k in range(CELLS):
-        lines.append(f"rvl{k} {'VSS' if k == 0 else f'vss{k - 1}'} vss{k} {VSS_CELL_OHM}")
+        out.append(f"csl{k} src_l{k} VSS {capacitor(lines, 'source_line', CELLS)}")
 
-    lines += ["", "* cells, xc0 beside the footer"]
+    out += ["", "* VSS rail from the spine's vias"]
+    for k in range(CELLS):
+        start = "vss_rail" if k == 0 else f"vss{k - 1}"
+        out.append(f"rvl{k} {start} vss{k} " + series([("metal1", ground["cells"][k])]))
+
+    out += ["", "* cells, xc0 beside the footer"]
+    bitline_tap = series([("cont", tap["cont"]), ("via1", tap["via1"]), ("via2", tap["via2"]),
+                          ("metal2", tap["metal2"])])
+    source_tap = series([("cont", source["tap"]["cont"]), ("via1", source["tap"]["via1"])])
     for k in range(CELLS):
         cell_source = "src_far" if k == CELLS - 1 else f"src_c{k}"
-        lines += [f"rbl{k} BL{k} bl_c{k} {BITLINE_TAP_OHM}",
-                  f"rblb{k} BLB{k} blb_c{k} {BITLINE_TAP_OHM}",
-                  f"rsc{k} {source[k]} {cell_source} {SRC_TAP_OHM}",
-                  f"xc{k} bl_c{k} blb_c{k} wl{k} {cell_source} VDD vss{k} sram_cell",
-                  ""]
-    lines.append(".ends sram_row")
-    return "\n".join(lines) + "\n"
+        out += [f"rbl{k} BL{k} bl_c{k} {bitline_tap}",
+                f"rblb{k} BLB{k} blb_c{k} {bitline_tap}",
+                f"rsc{k} src_l{k} {cell_source} {source_tap}",
+                f"xc{k} bl_c{k} blb_c{k} wl{k} {cell_source} VDD vss{k} sram_cell",
+                ""]
+    out.append(".ends sram_row")
+    return "\n".join(out) + "\n"
 
 
-def array():
-    lines = array_ports(ARRAY_HEADER)
+def array(lines):
+    segments = lines["bitline"]["segments"]
+    spine = lines["spine"]
+    out = array_ports(ARRAY_HEADER)
+    out += corner_params(lines)
+    out.append("")
     for c in range(CELLS):
-        lines.append(f"* column {c}")
-        for line in ("bl", "blb"):
-            lines.append(f"r{line}{c}_d {line.upper()}{c} {line}{c}_d {BITLINE_ROW_OHM}")
-            lines.append(f"c{line}{c}_d {line}{c}_d VSS {BITLINE_DUMMY_FF}f")
+        out.append(f"* column {c}")
+        for line, ground in (("bl", "bitline_ground"), ("blb", "bitline_bar_ground")):
             for r in range(ROWS):
-                start = f"{line}{c}_d" if r == 0 else f"{line}{c}_{r - 1}"
-                lines.append(f"r{line}{c}_{r} {start} {line}{c}_{r} {BITLINE_ROW_OHM}")
-            lines.append(f"c{line}{c}_e {line}{c}_{ROWS - 1} VSS {BITLINE_DUMMY_FF}f")
-        lines.append("")
-    lines.append("* VSS spine")
-    lines.append(f"rspine_d VSS vss_d {SPINE_ROW_OHM}")
+                start = f"{line.upper()}{c}" if r == 0 else f"{line}{c}_{r - 1}"
+                out.append(f"r{line}{c}_{r} {start} {line}{c}_{r} " + series([("metal3", segments[r])]))
+            for r in range(ROWS):
+                out.append(f"c{line}{c}_{r} {line}{c}_{r} VSS {capacitor(lines, ground, ROWS, c)}")
+        for r in range(ROWS):
+            out.append(f"cpair{c}_{r} bl{c}_{r} blb{c}_{r} {capacitor(lines, 'bitline_pair', ROWS, c)}")
+        if c < CELLS - 1:
+            for r in range(ROWS):
+                out.append(f"cnext{c}_{r} blb{c}_{r} bl{c + 1}_{r} {capacitor(lines, 'neighbour', ROWS, c)}")
+        out.append("")
+
+    out.append("* VSS spine, a node at each rail that a pair of rows shares")
+    for k, squares in enumerate(spine["segments"]):
+        start = "VSS" if k == 0 else f"vss_s{k - 1}"
+        out.append(f"rspine{k} {start} vss_s{k} " + series([("metal2", squares)]))
+    out.append("")
     for r in range(ROWS):
-        lines.append(f"rspine{r} {'vss_d' if r == 0 else f'vss_s{r - 1}'} vss_s{r} {SPINE_ROW_OHM}")
-    lines.append("")
-    for r in range(ROWS):
-        lines += [f"xr{r} " + " ".join(f"bl{c}_{r}" for c in range(CELLS)),
-                  "+ " + " ".join(f"blb{c}_{r}" for c in range(CELLS)),
-                  f"+ WL{r} SL{r} VDD vss_s{r} sram_row",
-                  ""]
-    lines.append(".ends sram_array")
-    return "\n".join(lines) + "\n"
+        out += [f"xr{r} " + " ".join(f"bl{c}_{r}" for c in range(CELLS)),
+                "+ " + " ".join(f"blb{c}_{r}" for c in range(CELLS)),
+                f"+ WL{r} SL{r} VDD vss_s{spine['rows'][r]} sram_row",
+                ""]
+    out.append(".ends sram_array")
+    return "\n".join(out) + "\n"
 
 
 def array_for_lvs():
@@ -146,10 +212,11 @@ def array_for_lvs():
     return "\n".join(lines) + "\n"
 
 
-def main(folder):
+def main(folder, measured=LINES):
+    lines = json.loads(Path(measured).read_text())
     out = Path(folder)
-    (out / "sram_row.sp").write_text(row())
-    (out / "sram_array.sp").write_text(array())
+    (out / "sram_row.sp").write_text(row(lines))
+    (out / "sram_array.sp").write_text(array(lines))
     (out / "sram_array_lvs.sp").write_text(array_for_lvs())
 
 
