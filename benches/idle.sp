@@ -69,6 +69,10 @@ rforce15 xm.sl15 force {force_ohm}
 
 .control
 set num_threads=1
+
+* At -40 C the first point's Newton iterations can run out before gmin
+* stepping starts on a well-conditioned path, and then every stepping fails.
+option itl1=1000
 dc vset 1 0 -0.25
 let supply = v(vdd)[4]
 let idle_ua = -1e6*i(vdd)[4]
