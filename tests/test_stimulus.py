@@ -104,3 +104,36 @@ def test_one_high_node_per_cell():
     assert "xm.xarr.xr15.xc0.q" in nodes
     assert "xm.xarr.xr15.xc1.qb" in nodes
     assert "xm.xarr.xr15.xc0.qb" not in nodes
+
+
+def coupled_pairs(word):
+    """Column pairs whose BLB falls beside the next column's high BL: both read a 1."""
+    return sum((word >> c) & (word >> (c + 1)) & 1 for c in range(15))
+
+
+def test_coupled_word_is_the_worst_for_the_neighbours():
+    assert coupled_pairs(stimulus.COUPLED_WORD) == 15
+    assert coupled_pairs(stimulus.checkerboard_word(15)) == 0
+    assert coupled_pairs(0x8000) == 0 and coupled_pairs(0xC000) == 1
+    assert stimulus.coupled_memory()[15] == stimulus.COUPLED_WORD
+    assert stimulus.coupled_memory()[14] == stimulus.checkerboard_word(14)
+
+
+def test_coupled_macro_starts_opposite():
+    lines = stimulus.coupled_lines()
+    ic = [line for line in lines if line.startswith(".ic")]
+    assert len(ic) == 256 + 16
+    # row 15 stores 0xFFFF on q, every latch starts at 0, row 14 keeps 0xAAAA
+    assert all(f".ic v(xmc.xarr.xr15.xc{c}.q)={{vdd}}" in ic for c in range(16))
+    assert all(f".ic v(xmc.xcol{c}.xlat.qb)={{vdd}}" in ic for c in range(16))
+    assert not any("v(qc" in line for line in ic)
+    assert ".ic v(xmc.xarr.xr14.xc0.qb)={vdd}" in ic
+    assert ".ic v(xmc.xarr.xr14.xc1.q)={vdd}" in ic
+
+
+def test_coupled_macro_has_every_pin_driven():
+    harness = [line.split()[2] for line in stimulus.harness_lines() if line.startswith("xdrv_")]
+    coupled = [line.split()[2] for line in stimulus.coupled_lines() if line.startswith("xdrvc_")]
+    assert sorted(harness) == sorted(coupled)
+    macro = next(line for line in stimulus.coupled_lines() if line.startswith("xmc "))
+    assert macro.split()[-1] == "menvig_macro" and len(macro.split()) == 1 + 4 + 16 + 16 + 5 + 2 + 1
