@@ -341,36 +341,76 @@ same neighbours as the inner ones. Every cell has a substrate tap on its VSS
 rail and a well tap on its VDD rail. Each row's footer and clamp sit at the
 word-line driver end, past the dummy column.
 
+The lines between the cells are measured on the drawn GDS by
+``menvig/measure_lines.py``, which ``make generated`` runs on every build. It
+follows each line from its label through its vias, counts the cuts of every
+tap, and integrates length over width along the metal between the taps. The
+result is committed as ``spice/array_lines.json``, from which
+``spice/array_netlists.py`` types out the row and array netlists, and the
+build stops when the drawing no longer matches it. The table gives the lines
+at the kit's typical values.
+
 .. list-table::
    :header-rows: 1
 
    * - Line
      - Layer and width
-     - Resistance in the benches
+     - Resistance (typical)
    * - Word line
      - Metal1, 0.22 um; Metal3 entry past the footer
-     - 2.45 ohm a cell, 13.6 ohm entry
+     - 2.45 ohm a cell, 14.4 ohm entry to the first gate
+   * - Select line
+     - Metal3 and Metal1 to four gate contacts
+     - 23.5 ohm
    * - Source line
      - Metal2, 2.24 um
-     - 0.19 ohm a cell, 9.1 ohm tap, 4.5 ohm to the footer
+     - 0.19 ohm a cell, 9.1 ohm tap, 4.7 ohm to the footer
    * - Footer source
-     - Metal1 bar, Via1 to the VSS spine
-     - 6.5 ohm
+     - Metal1 rail, four Via1 to the VSS spine
+     - 6.9 ohm
    * - Bitlines
      - Metal3, 0.2 um, 2.2 um apart
-     - 1.66 ohm a row, 35 ohm tap
+     - 1.66 ohm a row, 35.2 ohm tap
    * - VSS spine
      - Metal2, 1.2 um
-     - 0.28 ohm a row
+     - 0.55 ohm a pair of rows
 
-The benches simulate the extracted bit cell and footer (capacitance only),
-and ``spice/array_netlists.py`` adds the resistance of the lines between them
-from the drawn widths and the kit's sheet and contact values. The capacitance
-of the wires that lie outside the two cells (the word line's entry, the
-source line over the dummy column, and each bitline over the two dummy rows)
-is estimated from the extracted cell. With no wire capacitance in
-``sram_row`` any more, a run with ``--schematic`` no longer has the row's
-wire loads, so the figures in the README come from the extracted cells.
+Every resistor in the netlists is written as squares of metal and cuts of
+vias, and the sheet and cut values are taken from Magic's typical, high and
+low extraction styles. The netlists pick the style from the corner sections
+that every run loads: ``rsh_rsil`` of the kit's resistor section (7.98 at
+res_wcs, 6.02 at res_bcs) selects the high or low values, so no deck sets a
+switch. The worst via is 2.2 times typical (20 against 9 ohm), so a tap that
+is three cuts high moves far more than a wire: the bitline tap goes from
+35.2 to 62.2 ohm at wcs, while a word-line cell goes from 2.45 to 3.01 ohm.
+
+The benches simulate the extracted bit cell and footer (capacitance only).
+The script also extracts the whole array flat in Magic's three capacitance
+styles and subtracts the tiled cells and footers, so the netlists add only
+what the array has beyond them, keyed by ``cap_cpara`` (1.1 at cap_wcs, 0.9
+at cap_bcs). At typical this is 1.18 fF between each BLB and the next
+column's BL, which no cell sees, 0.14 fF more between BL and BLB, 1.7 fF on
+each word line, 9.1 fF on each source line (mostly the neighbouring row's
+source line, 0.33 um away), and 0.14 fF on each select line. An inner
+bitline has 1.57 fF less to ground than its 16 lone cells, because the
+neighbouring line takes fringe that a lone cell sends to ground, so its
+ground share is a negative capacitor spread over its 16 taps. The cells'
+own capacitance stays at the typical extraction in every corner.
+
+The bitline coupling hurts a column whose high line runs beside a falling
+one. Column c's BLB runs beside column c+1's BL, so the worst word is
+0xFFFF, where every BLB falls beside a high BL, and 0x5555 is the benign
+one. ``read_access`` therefore reads row 15 of a second macro on the same
+control pins, holding 0xFFFF with its outputs at 0, and reports the worse
+access time and the smaller split of the two. Both reads start from
+retention, so every bit flips in each. On the extracted cells at ss, 1.08 V,
+125 C the split fell from 147.3 mV (0x5555) to 132.0 mV (0xFFFF), while the
+access time stayed at 4.18 ns, because SAE sets it. A single read of 0x0000
+in the same corner gave 135.2 mV: it hurts column 14 but not column 15,
+whose BLB has no neighbour. The second macro doubles the bench's transient,
+and skipping the Newton iterations that the held start point never passes
+(``option noopiter``) halves its operating point, so a run takes about 49
+CPU-seconds against 24 before.
 
 The first draw ran the bitline jog as tall as the via pads, 0.215 um from
 the 2.24 um source line over a 1.3 um run. The kit's DRC deck passed it, but
@@ -562,7 +602,11 @@ kit's high and low sheet values (1.23 and 0.77 of typical) and their
 estimated capacitance by 1.1 and 0.9, on ``footer``, ``read_margin`` and
 ``read_access``: the last two columns of the table. They move nothing by more
 than 1 %. The extracted cell capacitance itself was not scaled, so the
-passive crossing of the cells' own wiring is not covered.
+passive crossing of the cells' own wiring is not covered. The row and array
+netlists now take the kit's high and low via, contact and sheet values at
+the res corners, and the array's own extraction in Magic's high and low
+styles at the cap corners (see Drawn core). The crossings have not been run
+again since.
 
 Real-number model
 -----------------
