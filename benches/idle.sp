@@ -72,7 +72,10 @@ set num_threads=1
 
 * At -40 C the first point's Newton iterations can run out before gmin
 * stepping starts on a well-conditioned path, and then every stepping fails.
-option itl1=1000
+* Nodes that only capacitors reach (the lines' coupling) leave the first
+* point singular at ss_cold, 125 C, so each node gets 1e15 ohm to ground,
+* under 30 pA over the whole macro.
+option itl1=1000 rshunt=1e15
 dc vset 1 0 -0.25
 let supply = v(vdd)[4]
 let idle_ua = -1e6*i(vdd)[4]

@@ -74,6 +74,9 @@ rforce15 xm.sl15 force {force_ohm}
 
 .control
 set num_threads=1
+
+* as in the idle bench
+option itl1=1000 rshunt=1e15
 let footers_on = 0
 foreach point idle footers_on
   if footers_on

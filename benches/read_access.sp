@@ -111,6 +111,29 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 print q_errors
 
+* first output to move a tenth of the supply from its old level, which sets
+* the hold time that a user of q needs
+let low_level = 0.1*supply
+let high_level = 0.9*supply
+let t_first = 1
+let expect_high = 1
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let t_q = 1
+  let t_qc = 1
+  if expect_high
+    meas tran t_q when v(q{$c})=$&low_level rise=1
+  else
+    meas tran t_q when v(q{$c})=$&high_level fall=1
+  end
+  meas tran t_qc when v(qc{$c})=$&low_level rise=1
+  let t_first = min(t_first, min(t_q, t_qc))
+  let expect_high = 1 - expect_high
+end
+if valid
+  let q_first_ns = 1e9*(t_first - t_edge)
+  print q_first_ns
+end
+
 * SRC of the read row as its far word line rises
 meas tran t_wl when v(xm.xarr.xr15.wl15)=$&half rise=1
 meas tran src_wl find v(xm.xarr.xr15.src_far) at=$&t_wl

@@ -116,7 +116,9 @@ the benches, *low* costs margin or time.
        tolerated, CI ran near 145 CPU-minutes, and no configuration ran DRC
        and LVS on the drawn array.
      - low
-     - Bridge delay from the kit's slow Liberty, every register reset,
+     - Bridge delay from the kit's slow Liberty, every register reset (the
+       select line, precharge and address through a four-edge chain since
+       D1),
        benches that start from retention, and short transients.
      - The harness takes its delays from ``sg13g2_dfrbp_1`` at
        1.08 V 125 C. Every register of ``menvig_seq`` has a reset, and the
@@ -225,3 +227,81 @@ profiled. The findings and what closed them:
      - A write-trip bench of the cell at every corner, both temperatures
        and both supply ends.
      - ``write_margin`` with the row ``write_trip`` (at least 120 mV).
+
+Review of the built macro
+-------------------------
+
+The built macro, with every locked row met on the drawn core, was read again:
+its netlists, its layout script, the model, the sequencer, and a read at
+ss_cold, 1.08 V and 125 C with every node saved. The findings and what
+closed them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``rst_n`` dropped the select line, precharge, address, word line and
+       write enable on one edge. In a read at ss_cold, 125 C, precharge
+       turned on after 0.9 ns and SL fell after 1.27 ns while the far word
+       line stayed up until 2.54 ns. The sequencer bench marked every row
+       unknown after a reset, so it could not fail on lost data.
+     - medium
+     - The word line, write and sense enables drop at once. The select
+       line, precharge and address are held until the fourth clock edge
+       after ``rst_n`` falls, when the word line is down. The model and the
+       sequencer bench keep every word but the one being written.
+     - ``reset_access`` cuts a read and a write at ss_cold, 125 C and at
+       ff_hot, -40 C and reads back all 16 rows (rows
+       ``reset_access_errors``, ``reset_access_errors_fast`` and the word
+       line rows). ``sequencer_bench`` resets at every phase and fails on
+       any changed word, and the planted ``held_outputs_early`` fault shows
+       it.
+   * - D2
+     - The model's idle current at a corner's own point is the sum of its
+       block runs, equal to the macro's by Kirchhoff's law. Its access and
+       hold figures were never held against the whole macro.
+     - medium
+     - The ``model`` bench also compares idle current between grid points,
+       read access and hold margin with the whole macro at the same corner
+       and commit.
+     - Rows ``model_offgrid_idle_agreement``, ``model_access_agreement`` and
+       ``model_hold_agreement`` at every corner in CI.
+   * - D3
+     - Every line resistance and wire capacitance outside the tiled cell and
+       footer was a constant, and nothing held it against the GDS. The res
+       and cap corners reached no wire, and no bench had the 1.18 fF
+       coupling of BLB[c] to BL[c+1].
+     - medium
+     - ``menvig/measure_lines.py`` measures widths, lengths, via cuts and
+       the extra capacitance from the drawn core into
+       ``spice/array_lines.json``, which types the array netlists. Sheet and
+       via values follow the res corner, capacitance the cap corner, and the
+       neighbour coupling is in the array. ``read_access`` also reads
+       0xFFFF, the word that coupling hurts most.
+     - ``make generated`` measures the GDS again and compares, and the
+       planted ``narrow_word_line`` fault shows it. ``read_access`` and
+       ``sense_split`` at every corner and both temperatures.
+   * - L1
+     - The harness puts every sequencer output 0.398 ns after an ideal
+       clock edge, without the clock's insertion delay or the output's path
+       to the macro.
+     - low
+     - Both are taken from the routed sequencer and stated in the
+       datasheet's access budget: 0.36 ns of insertion and 0.12 ns from
+       the output flip-flops to the pins, 0.48 ns on top of
+       ``read_access``.
+     - The datasheet's access budget, from run R3's reports.
+   * - L2
+     - The datasheet's fastest access came from runs at 1.08 V only, and
+       the earliest change of ``q``, which sets the hold time that a user
+       needs, had never been measured.
+     - low
+     - One read at ff, 1.32 V, -40 C, with the first output's change.
+     - The datasheet's timing table, from run L2.
+
