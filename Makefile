@@ -21,7 +21,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-STIMULI := build/benches/harness.inc build/benches/read_access_coupled.inc build/benches/checkerboard.mem build/benches/checkerboard.check build/benches/array.force \
+STIMULI := build/benches/harness.inc build/benches/read_access_coupled.inc build/benches/idle.save build/benches/checkerboard.mem build/benches/checkerboard.check build/benches/array.force \
   $(foreach bench,checkerboard full_array read_access supply_current reset_access,build/benches/$(bench).hex) \
   $(foreach bench,checkerboard full_array read_access supply_current reset_access idle,build/benches/$(bench).ic build/benches/$(bench).force)
 

@@ -12,6 +12,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/benches/idle.force
 
+* The checks read some 560 vectors one at a time, which took half the run
+* with every node saved. A node left out stops the run with an error.
+.include build/benches/idle.save
+
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vlow low 0 0
