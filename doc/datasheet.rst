@@ -26,8 +26,8 @@ Read access
 The slowest read is at ss_cold on 1.08 V and 125 C. The sense amplifiers
 fire on the phase-2 edge, so the access time is the SAE path and the word
 line only has to split the bitlines before SAE arrives. Each step below is a
-delay of the ``model`` bench's read run at that point (run B), from the
-block's input edge to its output.
+delay of the ``model`` bench's read run at that point (run B2), from the
+block's input edge to its output. Run B2 and run H are of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -41,24 +41,34 @@ block's input edge to its output.
    * - Kit buffer (``sg13g2_buf_1``) driving the SAE pin
      - 0.188
    * - Macro's SAE buffer
-     - 0.453
+     - 0.410
    * - SAE wire to the last column
-     - 0.002
+     - 0.001
    * - Sense amplifier and output latch
-     - 0.589
+     - 0.619
    * - Output wire to the pin
      - 0.000
    * - **Sum of the blocks** (the model's access time)
-     - **4.131**
-   * - Whole macro, ``read_access`` (run F3, extracted)
-     - 4.185
+     - **4.117**
+   * - Whole macro, ``read_access`` (run H, extracted)
+     - @ACCESS@
    * - Difference, whole macro less the blocks
-     - 0.054 (1.3 %)
+     - @DIFF@
 
 The block run has one column, with the other columns' precharge and sense
 amplifiers as loads on the control lines, and 160 ps ramps in place of the
 sequencer's registers. The whole macro has all 16 columns and the d_cosim
-bridges. The 0.054 ns was not split further.
+bridges. The difference was not split further.
+
+The access edge here is the clock edge at the sequencer's flip-flops. The
+routed sequencer adds 0.36 ns of clock insertion delay at the slow corner
+(through two ``sg13g2_buf_4``, with the flow's 1.05 late derate,
+``6_finish.rpt`` of run R3) and 0.12 ns from the output flip-flops to the
+sequencer's pins (OpenSTA on the routed database and parasitics of run R3).
+Counted from the clock at the sequencer's clock pin, the slowest read is
+0.48 ns longer than ``read_access`` gives: @ACCESS_PIN@ ns against the 5 ns
+limit. The benches leave both out, since they start each sequencer output
+one clock-to-output after an ideal edge.
 
 The word line and the split, in the same run:
 
@@ -74,19 +84,19 @@ The word line and the split, in the same run:
    * - Kit buffer driving the WL_EN pin
      - 0.197
    * - Macro's WL_EN buffer
-     - 0.259
+     - 0.258
    * - Decoder and word-line driver
-     - 0.480
+     - 0.499
    * - Word line to the far cell
-     - 0.002
+     - 0.004
    * - Far word line at half VDD to a 92 mV bitline split
-     - 0.673
+     - 0.720
    * - Split ready, from the access edge
-     - 3.259
+     - 3.326
    * - SAE at the last column, from the access edge
-     - 3.542
+     - 3.497
    * - Split ahead of SAE
-     - 0.282
+     - 0.171
 
 The 92 mV is six times the 14 mV limit on the sense amplifier's offset
 sigma plus the 8 mV limit on its systematic part. The whole macro's split as SAE reaches the last columns is 145.6 mV at

@@ -162,6 +162,19 @@ def macro_read(log):
     return 0, parse_print(log, "access_ns")
 
 
+def macro_read_run(folder, text):
+    """The whole macro's read, or (None, None) where ngspice could not finish it.
+
+    A read that stops short has no access time, so the access row finds no
+    figure and fails, while the model's own figures still come out.
+    """
+    try:
+        return macro_read(ngspice(folder, "macro_read", text))
+    except BenchError as error:
+        print(f"model bench: {error}; no access figure", file=sys.stderr)
+        return None, None
+
+
 def row_hold(folder):
     """Lowest hold margin over the cells of the hold_margin deck's row, in mV."""
     margins = []
@@ -407,8 +420,7 @@ def main():
         off_header = folder / "header_offgrid.spice"
         off_header.write_text(header_at(Path(header).read_text(), off_supply, off_temp))
         macro_off_ua = macro_idle(ngspice(folder, "macro_idle_offgrid", idle_deck(off_header, netlist)))
-        macro_errors, macro_ns = macro_read(ngspice(folder, "macro_read",
-                                                    compose("benches/read_access.sp", header, netlist)))
+        macro_errors, macro_ns = macro_read_run(folder, compose("benches/read_access.sp", header, netlist))
         ngspice(folder, "macro_hold", compose("benches/hold_margin.sp", header, netlist))
         macro_mv = row_hold(folder)
 
@@ -433,14 +445,16 @@ def main():
             "model_access_ns": model["model_access_ns"],
             **delays,
             "model_read_errors": model["model_read_errors"],
-            "macro_read_errors": macro_errors,
             "hold_error_mv": hold_error_mv(model["model_hold_mv"], macro_mv),
             "model_hold_mv": model["model_hold_mv"],
             "macro_hold_mv": macro_mv,
             "cell_hold_mv": hold[(s, t)],
         }
-        # A macro that reads its word wrong has no access time to compare, so
-        # the row on access_error_pct finds no figure and fails.
+        # A macro that reads its word wrong, or whose read stopped short, has
+        # no access time to compare, so the row on access_error_pct finds no
+        # figure and fails.
+        if macro_errors is not None:
+            figures["macro_read_errors"] = macro_errors
         if macro_ns is not None:
             figures["access_error_pct"] = error_pct(model["model_access_ns"], macro_ns)
             figures["macro_access_ns"] = macro_ns

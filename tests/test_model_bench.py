@@ -229,6 +229,16 @@ def test_macro_read_missing_or_garbled_fails():
         mb.macro_read("access_ns = 3.7\nq_errors = 0.5\n")
 
 
+def test_macro_read_that_stops_short_gives_no_access(monkeypatch, tmp_path):
+    def stopped(folder, name, text):
+        raise mb.BenchError(f"{name}: ngspice ended with status 1")
+    monkeypatch.setattr(mb, "ngspice", stopped)
+    assert mb.macro_read_run(tmp_path, "deck") == (None, None)
+
+    monkeypatch.setattr(mb, "ngspice", lambda folder, name, text: "access_ns = 4.1\nq_errors = 0\n")
+    assert mb.macro_read_run(tmp_path, "deck") == (0, pytest.approx(4.1))
+
+
 def step_inverter(trip, vdd=1.0, points=241):
     """Output at vdd below the trip and 0 above it, with a steep ramp between."""
     curve = []
