@@ -51,9 +51,9 @@ block's input edge to its output. Run B2 and run H are of the same commit.
    * - **Sum of the blocks** (the model's access time)
      - **4.117**
    * - Whole macro, ``read_access`` (run H, extracted)
-     - @ACCESS@
+     - 4.166
    * - Difference, whole macro less the blocks
-     - @DIFF@
+     - 0.049 (1.2 %)
 
 The block run has one column, with the other columns' precharge and sense
 amplifiers as loads on the control lines, and 160 ps ramps in place of the
@@ -66,7 +66,7 @@ routed sequencer adds 0.36 ns of clock insertion delay at the slow corner
 ``6_finish.rpt`` of run R3) and 0.12 ns from the output flip-flops to the
 sequencer's pins (OpenSTA on the routed database and parasitics of run R3).
 Counted from the clock at the sequencer's clock pin, the slowest read is
-0.48 ns longer than ``read_access`` gives: @ACCESS_PIN@ ns against the 5 ns
+0.48 ns longer than ``read_access`` gives: 4.65 ns against the 5 ns
 limit. The benches leave both out, since they start each sequencer output
 one clock-to-output after an ideal edge.
 
@@ -99,15 +99,17 @@ The word line and the split, in the same run:
      - 0.171
 
 The 92 mV is six times the 14 mV limit on the sense amplifier's offset
-sigma plus the 8 mV limit on its systematic part. The whole macro's split as SAE reaches the last columns is 145.6 mV at
-this point (``read_access``, run F3).
+sigma plus the 8 mV limit on its systematic part. The whole macro's split
+as SAE reaches the last columns is 114.5 mV at this point, in the read of
+0xFFFF, where every falling BLB runs beside the next column's high BL
+(``read_access``, run H).
 
 Idle current
 ~~~~~~~~~~~~
 
 Idle current peaks at ff_hot (1.32 V, 125 C). The blocks below are the
 ``model`` bench's operating points at that corner, each with the block
-biased as it is in the macro's idle state. All figures are from run F3, with
+biased as it is in the macro's idle state. All figures are from run H, with
 the bit cell and footer extracted.
 
 .. list-table::
@@ -121,22 +123,24 @@ the bit cell and footer extracted.
    * - of which the 16 footers' own off current
      - 0.1070
    * - Row decoder with its SL and WL drivers
-     - 0.2726
+     - 0.2325
    * - 16 columns (precharge on, write driver and sense amplifier off)
-     - 0.3573
+     - 0.2932
    * - Control pin buffers
-     - 0.0791
+     - 0.0708
    * - **Sum of the blocks** (the model's idle current)
-     - **1.6327**
+     - **1.5201**
    * - Whole macro by operating point, ``model`` bench
-     - 1.6327
+     - 1.5201
    * - Whole macro, ``idle`` bench
-     - 1.6327
+     - 1.5201
    * - Difference, whole macro less the blocks
-     - 0.00006 (0.004 %)
+     - 0.00005 (0.003 %)
 
-The array draws about 57 % of the idle current at ff_hot and the periphery
-the rest.
+The array draws about 61 % of the idle current at ff_hot and the periphery
+the rest. The design notes (Idle current against the footers-on current)
+split both the idle current and the current with every footer held on by
+block and by leakage path at every corner.
 
 Ports
 -----
@@ -251,19 +255,23 @@ to back at 100 MHz. That edge is the access edge, phase 0.
    * - ``busy``
      - needed 0.25 ns before the next rising edge, in the same run
    * - ``q`` after a read
-     - valid at most 5 ns after the access edge; 4.185 ns at worst and
-       3.760 ns at best over the corners (``read_access``, run F3,
-       extracted)
+     - valid at most 5 ns after the access edge; 4.166 ns at worst and
+       3.751 ns at best over the corners at 1.08 V (``read_access``, run H,
+       extracted), and 3.505 ns at ff, 1.32 V, -40 C (run L2). From the
+       clock at the sequencer's pin, 0.48 ns more (see Read access)
    * - ``q`` held
      - until the next read's output latch captures; a write leaves ``q``
-       as it was
+       as it was. The earliest change is 3.419 ns after the next read's
+       access edge, when the first output has moved a tenth of the supply,
+       at ff, 1.32 V, -40 C (run L2, extracted), so a user may take ``q``
+       up to 3.4 ns after that edge
    * - next access
      - on the eighth edge after the access edge, or later
 
 .. figure:: read_waveform.png
 
    A read of the far word at ss_cold, 1.08 V, 125 C (``read_access``, run
-   F3, extracted). SRC of the row falls from its idle level before the word
+   H, extracted). SRC of the row falls from its idle level before the word
    line rises, and the bitlines have split well before SAE.
 
 Reset
@@ -381,8 +389,7 @@ notes.
 Each row below gives the worst value over the corners that its limit names,
 with the corner where it was found.
 
-The specification's rows, from run F3 except the sequencer's slack, which
-is from run R3 with the reset chain of the section above:
+The specification's rows, from run H:
 
 .. list-table::
    :header-rows: 1
@@ -405,17 +412,17 @@ is from run R3 with the reset chain of the section above:
      - extracted
    * - Read access, access edge to latched data, at 1.08 V
      - at most 5 ns
-     - 4.185 ns
+     - 4.166 ns
      - ss_cold, 125 C
      - extracted
    * - Idle current, every row in retention
      - at most 8 uA
-     - 1.633 uA
+     - 1.520 uA
      - ff_hot
      - extracted
    * - Hold margin in retention at 1.08 V, lowest of 30 samples
      - at least 100 mV
-     - 251.9 mV
+     - 251.8 mV
      - ff_hot, 125 C
      - extracted
    * - Read margin, SRC as the footer holds it under a row's read, lowest of 30 samples
@@ -425,22 +432,22 @@ is from run R3 with the reset chain of the section above:
      - extracted
    * - Supply current at 100 MHz, reads and writes alternating
      - at most 400 uA
-     - 143.2 uA
+     - 135.5 uA
      - tt
      - extracted
    * - Model idle current against the whole macro's
      - within 25 %
-     - 0.044 %
+     - 0.50 %
      - ss_cold
      - model against extracted
    * - Read access, stretch
      - at most 3.5 ns
-     - 4.185 ns, missed
+     - 4.166 ns, missed
      - ss_cold, 125 C
      - extracted
    * - Idle current over that with every footer on, stretch
      - at most 0.30
-     - 0.499, missed
+     - 0.468, missed
      - sf, 125 C
      - extracted
    * - Sequencer bench and reset test, failures
@@ -464,7 +471,7 @@ is from run R3 with the reset chain of the section above:
      - slow and fast together
      - stock flow
 
-The project's own rows, held like the specification's, also from run F3:
+The project's own rows, held like the specification's, also from run H:
 
 .. list-table::
    :header-rows: 1
@@ -492,7 +499,7 @@ The project's own rows, held like the specification's, also from run F3:
      - extracted
    * - Idle SRC level, every row
      - 150 to 350 mV
-     - 184.8 to 288.3 mV
+     - 185.2 to 288.3 mV
      - fs 125 C, ss_cold -40 C
      - extracted
    * - Footer off current over the row's leakage
@@ -502,7 +509,7 @@ The project's own rows, held like the specification's, also from run F3:
      - extracted
    * - SRC at the far cell under a row's read
      - at most 80 mV
-     - 71.5 mV
+     - 69.8 mV
      - ff_hot, -40 C
      - extracted
    * - Checkerboard load cells that changed state
@@ -527,7 +534,7 @@ The project's own rows, held like the specification's, also from run F3:
      - extracted
    * - Sense amplifier offset, sigma of 30 samples
      - at most 14 mV
-     - 12.5 mV
+     - 12.2 mV
      - ff_hot, -40 C
      - schematic, extracted loads
    * - Sense amplifier offset, systematic
@@ -537,7 +544,17 @@ The project's own rows, held like the specification's, also from run F3:
      - schematic, extracted loads
    * - Bitline split as SAE reaches the last columns
      - at least 92 mV
-     - 145.6 mV
+     - 114.5 mV
+     - ss_cold, 125 C
+     - extracted
+   * - Reset in a read and in a write, wrong bits read back from all 16 rows
+     - 0
+     - 0
+     - ss_cold, 125 C and ff_hot, -40 C
+     - extracted
+   * - Far word line of the cut access as the reset lands, of VDD
+     - at least 90 %
+     - 92.6 %
      - ss_cold, 125 C
      - extracted
    * - Static write trip of the cell
@@ -546,9 +563,8 @@ The project's own rows, held like the specification's, also from run F3:
      - sf, 1.32 V, 125 C
      - extracted
 
-Three rows on the model came after run F3. They hold it against the whole
-macro where it interpolates, on access and on hold, and come from run G at
-every corner.
+Three rows hold the model against the whole macro where it interpolates, on
+access and on hold, at every corner, also from run H.
 
 .. list-table::
    :header-rows: 1
@@ -567,13 +583,13 @@ every corner.
      - model against extracted
    * - Model access time against the whole macro's read
      - within 5 %
-     - 1.3 %
-     - sf
+     - 1.6 %
+     - ss_cold
      - model against extracted
    * - Model hold margin less the whole row's, nominal
      - -10 to 10 mV
-     - -1.0 mV
-     - ff_hot
+     - -0.6 mV
+     - tt
      - model against extracted
 
 Idle current against temperature
@@ -583,13 +599,13 @@ Idle current against temperature
 
    The model's idle current over temperature at each corner's supply
    (lines), and the whole macro's operating points (circles) at the corner's
-   own temperature (``model`` bench) and at 125 C (``idle`` bench), run F3.
+   own temperature (``model`` bench) and at 125 C (``idle`` bench), run H.
 
 The model blends its block tables on a log scale between the grid points
 (1.08, 1.20 and 1.32 V; -40, 0, 25, 55, 85 and 125 C). At the points where
-the whole macro was run, it agrees within 0.1 %. Halfway between grid points
+the whole macro was run, it agrees within 0.5 %. Halfway between grid points
 it is within 4.4 % of the whole macro at every corner, the most at tt (4.4 %
-above at 1.26 V and 40 C), run G.
+above at 1.26 V and 40 C), run H.
 
 Cell margins
 ------------
@@ -598,7 +614,7 @@ Cell margins
 
    The butterflies of the cell with the lowest hold margin and of the cell
    with the lowest read margin, over the 30-sample mismatch run at every
-   corner (run F3, extracted). The hold curves take SRC at its idle level in
+   corner (run H, extracted). The hold curves take SRC at its idle level in
    each sample's own row, and the read curves at the level the footer holds
    under a full row's read.
 
@@ -617,12 +633,14 @@ area is not known yet.
 Not built or not met
 --------------------
 
-Two stretch rows are missed, and gate nothing. Read access is 4.185 ns
+Two stretch rows are missed, and gate nothing. Read access is 4.166 ns
 against 3.5 ns, because SAE is tied to the phase-2 edge and the budget above
 has no step to give. The idle current over that with every footer held on is
-0.50 at sf and 125 C against 0.30. It is met at ff_hot and fs, where the
-leakage is highest, and missed at tt, ss_cold and sf, where the periphery
-draws most of a small total (about two thirds at ss_cold and 125 C, run B).
+0.468 at sf and 0.362 at ss_cold, 125 C, against 0.30, and met at ff_hot
+(0.243), fs (0.213) and tt (0.288), run H. Outside the array nothing is cut
+in idle, so the periphery stays in both currents, and at sf it would have to
+fall to a quarter of what it draws. Five attempts and the split by block are
+in the design notes (Idle current against the footers-on current).
 
 Only the core is drawn. The decoder, the columns and the pin buffers are
 simulated as schematics with estimated wire loads, and the sequencer as its
@@ -632,14 +650,14 @@ is not placed beside the core.
 The model takes its delays at one supply and temperature, the corner's own,
 and moves them to another supply by the alpha-power law. It holds them over
 temperature, so its access time away from that point is an estimate. At the
-corner's own point it is 1.2 to 1.3 % shorter than the whole macro's read
-at every corner (run G). The
-access budget above is at ss_cold and 125 C, a point that the ``model`` bench
-in CI does not run, so it comes from run B outside CI.
+corner's own point it is 1.1 to 1.6 % shorter than the whole macro's read
+at every corner (run H). The access budget above is at ss_cold and 125 C, a
+point that the ``model`` bench in CI does not run, so it comes from run B2
+outside CI, at the same commit as run H.
 
-The reset rows of ``reset_access`` and the flow with the reset chain were
-run on their own (runs R1 and R3), not yet in a whole CI pass, so the CPU
-figures of run F3 do not count them.
+Runs R1 and R2 of the reset section were made before the word-line driver
+was narrowed to 4.0 um. Their timings are of the older driver, and
+``reset_access`` holds the newer one in run H.
 
 The sense amplifier's noise was not estimated. Its offset comes from the
 30-sample mismatch run alone. The passive corners do not scale the extracted
@@ -654,13 +672,16 @@ Runs
 
    * - Run
      - Command
-   * - F3
-     - ``.ci/run`` (that is, ``make test``) on a clean clone of 7a2fb65
+   * - H
+     - ``.ci/run`` (that is, ``make test``) on a clean clone of c94efc7
        with an empty ``HOME``; the plots were drawn from its run folders by
-       ``python3 doc/plots.py build/signoff/menvig/spec F3``
-   * - B
+       ``python3 doc/plots.py build/signoff/menvig/spec H``
+   * - B2
      - ``signoff sim signoff/menvig.toml model --corner ss_cold --at
-       temp=125`` at f304a0d, outside CI
+       temp=125`` at c94efc7, outside CI
+   * - L2
+     - ``signoff sim signoff/menvig.toml read_access --corner ff_hot --at
+       vdd=1.32 --at temp=-40`` at c94efc7, outside CI
    * - G
      - ``signoff sim signoff/menvig.toml model --corner tt``, then
        ``--corner`` ss_cold, ff_hot, sf and fs, one at a time, at f289f6e,

@@ -1083,3 +1083,28 @@ it the row is met at tt, ff_hot and fs and missed at sf (0.468) and ss_cold
 pieces, each of which costs access time. The cells' own share would need a
 narrower pull-down with a stacked or longer footer, which means drawing the
 core again.
+
+Idle operating point at ss_cold, 125 C with the measured lines
+--------------------------------------------------------------
+
+With the measured lines and the narrower word-line driver in, the idle
+bench's first operating point at ss_cold, 125 C failed: gmin stepping,
+source stepping and the transient start all gave up. The lines' coupling
+leaves nodes that only capacitors reach, which are singular in DC. The same
+deck with 1e15 ohm from every node to ground (``option rshunt``) converged by
+dynamic gmin stepping and gave 57.288 nA where the default solver without it
+gave 57.286 nA. The 1e15 ohm add at most 30 pA over the macro. The idle
+deck and the split deck now set it, beside ``itl1=1000``.
+
+Planted fault stopped the model bench
+-------------------------------------
+
+The first whole CI pass with the model's comparisons failed its planted
+word-line driver fault. At sf the faulty macro's own read, which the
+``model`` bench runs for its access comparison, stopped at 13.04 ns with too
+small a time step, so the bench exited with an error and gave no figure at
+all, not even ``model_read_errors``, which the fault is judged by. A read of
+the whole macro that ngspice cannot finish now leaves only the access figure
+out, so the access row fails for lack of it while the model's own figures
+still come out. On a patched copy at sf the bench then gave 16 wrong bits in
+``model_read_errors`` and no access figure.

@@ -171,8 +171,9 @@ profiled. The findings and what closed them:
        the transient benches run nominal devices. Once the core was drawn
        the split there fell to 77 mV, under four sigma.
      - high
-     - A faster word-line path (wider NAND3 stack, 5.6 um driver PMOS, a
-       stronger WL_EN buffer), bitlines drawn apart to cut their coupling,
+     - A faster word-line path (wider NAND3 stack, 5.6 um driver PMOS,
+       now 4.0 um, a stronger WL_EN buffer), bitlines drawn apart to cut
+       their coupling,
        and a larger latch in the sense amplifier. The phase plan is
        unchanged.
      - ``sense_offset`` (30 samples at every corner and both temperatures)
@@ -234,7 +235,8 @@ Review of the built macro
 The built macro, with every locked row met on the drawn core, was read again:
 its netlists, its layout script, the model, the sequencer, and a read at
 ss_cold, 1.08 V and 125 C with every node saved. The findings and what
-closed them:
+closed them, each covered in run H, the whole CI pass of the datasheet,
+except where a row names another run:
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +298,8 @@ closed them:
        datasheet's access budget: 0.36 ns of insertion and 0.12 ns from
        the output flip-flops to the pins, 0.48 ns on top of
        ``read_access``.
-     - The datasheet's access budget, from run R3's reports.
+     - The datasheet's access budget, from run R3's reports, against run
+       H's ``read_access``.
    * - L2
      - The datasheet's fastest access came from runs at 1.08 V only, and
        the earliest change of ``q``, which sets the hold time that a user

@@ -21,7 +21,9 @@ harness are still schematics with estimated wire loads.
 
 A real-number SystemVerilog model of the macro takes its idle current, read
 access time and hold margin from block runs at each corner. Its idle current
-agrees with the whole transistor macro's within 0.1 % at every corner. The
+agrees with the whole transistor macro's within 0.5 % at every corner and
+within 4.4 % halfway between its grid points, its read access within 1.6 %
+and its hold margin within 1 mV. The
 sequencer has a self-checking bench around the model and goes through the
 kit's stock OpenROAD flow at 800 MHz with no negative slack.
 
@@ -64,63 +66,75 @@ extracted layout and the rest is schematic.
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
-| Full array bit errors | 0 | 0 | tt | extracted | F3 |
-| Read access, access edge to latched data | at most 5 ns | 4.18 ns | ss_cold, 1.08 V, 125 C | extracted | F3 |
-| Read access, stretch | at most 3.5 ns | 4.18 ns, missed | ss_cold, 1.08 V, 125 C | extracted | F3 |
-| Idle current, rows in retention | at most 8 uA | 1.63 uA | ff_hot | extracted | F3 |
-| Idle over footers held on, stretch | at most 0.30 | 0.50, missed | sf, 1.08 V, 125 C | extracted | F3 |
-| Hold margin, lowest of 30 samples | at least 100 mV | 251.9 mV | ff_hot, 1.08 V, 125 C | extracted | F3 |
-| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | F3 |
-| Supply current at 100 MHz, reads and writes | at most 400 uA | 143.2 uA | tt | extracted | F3 |
-| Model idle current against the whole macro's | within 25% | 0.044% | ss_cold | model against extracted | F3 |
-| Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | F3 |
-| Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | F3 |
-| Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.056 ns | slow and fast | stock OpenROAD flow | F3 |
-| Sequencer hold slack, 5% derate | at least 0 | 0.177 ns | slow and fast | stock OpenROAD flow | F3 |
+| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | H |
+| Full array bit errors | 0 | 0 | tt | extracted | H |
+| Read access, access edge to latched data | at most 5 ns | 4.166 ns | ss_cold, 1.08 V, 125 C | extracted | H |
+| Read access, stretch | at most 3.5 ns | 4.166 ns, missed | ss_cold, 1.08 V, 125 C | extracted | H |
+| Idle current, rows in retention | at most 8 uA | 1.520 uA | ff_hot | extracted | H |
+| Idle over footers held on, stretch | at most 0.30 | 0.468, missed | sf, 1.08 V, 125 C | extracted | H |
+| Hold margin, lowest of 30 samples | at least 100 mV | 251.8 mV | ff_hot, 1.08 V, 125 C | extracted | H |
+| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | H |
+| Supply current at 100 MHz, reads and writes | at most 400 uA | 135.5 uA | tt | extracted | H |
+| Model idle current against the whole macro's | within 25% | 0.50% | ss_cold | model against extracted | H |
+| Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | H |
+| Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | H |
+| Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.066 ns | slow and fast | stock OpenROAD flow | H |
+| Sequencer hold slack, 5% derate | at least 0 | 0.133 ns | slow and fast | stock OpenROAD flow | H |
 
 The project's own rows, held like the specification's:
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Model's read of the far word through `menvig_seq`, wrong bits | 0 | 0 | every corner | model | F3 |
-| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.5 mV | ff_hot, -40 C | schematic, extracted loads | F3 |
-| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | F3 |
-| Bitline split as SAE reaches the last columns | at least 92 mV | 145.6 mV | ss_cold, 1.08 V, 125 C | extracted | F3 |
-| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | F3 |
-| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | F3 |
-| SRC at the far cell under a row's read | at most 80 mV | 71.5 mV | ff_hot, -40 C | extracted | F3 |
-| Idle SRC level, every row | 150 to 350 mV | 184.8 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | F3 |
-| Outputs holding the word read at the end of `read_access`, wrong bits | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
-| Storage nodes not at a rail at the idle point | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
-| Checkerboard load cells that changed state | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
-| Time points with WEN high while precharge is on | 0 | 0 | every corner, -40 and 125 C | extracted | F3 |
-| Unselected rows whose SL or WL rises | 0 | 0 | every corner | extracted | F3 |
-| Column reads latched wrong | 0 | 0 | every corner | extracted | F3 |
-| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | F3 |
-| Drawn array alone, storage nodes off their rail and cells off the checkerboard | 0 | 0 | every corner | extracted | F3 |
-| DRC and LVS of the cell, footer and array | no error, match | met | | layout | F3 |
-| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | F3 |
-| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | F3 |
+| Model's read of the far word through `menvig_seq`, wrong bits | 0 | 0 | every corner | model | H |
+| Model idle current between grid points against the whole macro's | within 25% | 4.4% | tt, 1.26 V, 40 C | model against extracted | H |
+| Model read access against the whole macro's | within 5% | 1.6% | ss_cold | model against extracted | H |
+| Model hold margin less the whole row's, nominal | -10 to 10 mV | -0.6 mV | tt | model against extracted | H |
+| Reset in a read and in a write, wrong bits read back from all 16 rows | 0 | 0 | ss_cold 125 C, ff_hot -40 C | extracted | H |
+| Far word line of the cut access as the reset lands, of VDD | at least 90% | 92.6% | ss_cold, 125 C | extracted | H |
+| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.2 mV | ff_hot, -40 C | schematic, extracted loads | H |
+| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | H |
+| Bitline split as SAE reaches the last columns, worse of 0x5555 and 0xFFFF | at least 92 mV | 114.5 mV | ss_cold, 1.08 V, 125 C | extracted | H |
+| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | H |
+| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | H |
+| SRC at the far cell under a row's read | at most 80 mV | 69.8 mV | ff_hot, -40 C | extracted | H |
+| Idle SRC level, every row | 150 to 350 mV | 185.2 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | H |
+| Outputs holding the word read at the end of `read_access`, wrong bits | 0 | 0 | every corner, -40 and 125 C | extracted | H |
+| Storage nodes not at a rail at the idle point | 0 | 0 | every corner, -40 and 125 C | extracted | H |
+| Checkerboard load cells that changed state | 0 | 0 | every corner, -40 and 125 C | extracted | H |
+| Time points with WEN high while precharge is on | 0 | 0 | every corner, -40 and 125 C | extracted | H |
+| Unselected rows whose SL or WL rises | 0 | 0 | every corner | extracted | H |
+| Column reads latched wrong | 0 | 0 | every corner | extracted | H |
+| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | H |
+| Drawn array alone, storage nodes off their rail and cells off the checkerboard | 0 | 0 | every corner | extracted | H |
+| DRC and LVS of the cell, footer and array | no error, match | met | | layout | H |
+| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | H |
+| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | H |
 
-The 0.30 stretch ratio is met at ff_hot (0.26) and fs (0.23) at 125 C, the corners that set
-the leakage, and missed at tt (0.31), ss_cold (0.40) and sf (0.50) at 125 C,
-where the periphery's share of a small total is larger. The idle current at
-ff_hot rose from 1.53 uA (schematic, before the core was drawn) to 1.63 uA,
-with the drawn core and the wider word-line drivers and NAND3 stacks that buy
-the split at SAE (design notes, "Bitline split at SAE in the macro"). The two
-changes were not run apart. The sense offset bench runs the column's
+The 0.30 stretch ratio is met at ff_hot (0.243), fs (0.213) and tt (0.288)
+at 125 C and missed at ss_cold (0.362) and sf (0.468) at 125 C, where the
+periphery, which nothing cuts in idle, is a large share of a small total.
+A narrower word-line driver pull-up (4.0 um) and sense tail (1.0 um) and
+two-inverter PRE_N and WEN buffers cut the idle current at every corner at
+125 C (ff_hot from 1.633 to 1.520 uA, sf from 0.277 to 0.244 uA). The split
+by block and the five attempts, three of them with a cut driver supply that
+the specification's plain periphery rules out, are in the design notes
+("Idle current against the footers-on current"). The row lines' resistance
+and capacitance are measured from the drawn core (`menvig/measure_lines.py`)
+and follow the res and cap corners. The sense offset bench runs the column's
 transistors as schematics with the drawn core's bitline and SAE loads. The
 core's area is 6510 um2 (95.6 x 68.1 um with its footers and dummy ring).
 
 | Run | Command |
 |---|---|
-| F3 | `.ci/run` (that is, `make test`) on a clean clone of 7a2fb65 with an empty `HOME`, on eight cores: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all four planted faults caught |
-| B | `signoff sim signoff/menvig.toml model --corner ss_cold --at temp=125` at f304a0d, outside CI, for the datasheet's access budget |
+| H | `.ci/run` (that is, `make test`) on a clean clone of c94efc7 with an empty `HOME`, on eight cores: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all four planted faults caught |
+| B2 | `signoff sim signoff/menvig.toml model --corner ss_cold --at temp=125` at c94efc7, outside CI, for the datasheet's access budget |
+| L2 | `signoff sim signoff/menvig.toml read_access --corner ff_hot --at vdd=1.32 --at temp=-40` at c94efc7, outside CI, for the fastest read and the first output change |
 | C | `make crossings` at a79f0ef, outside CI (design notes, "Corner crossings") |
 | M | `make` on a clean clone of bf5d885 with an empty `HOME`, on two cores |
 
-Nothing is pending: `signoff/pending` is empty.
+Nothing is pending: `signoff/pending` is empty. The two stretch rows are
+missed and printed in every run; they gate nothing, so signoff keeps no
+pending row for them.
 
 ## Use
 
@@ -136,11 +150,16 @@ lines are signoff's rows for the checkerboard at -40 and 125 C, such as
 `row checkerboard_corners, met on the schematic: 0 bits (at most 0)` (signoff
 says schematic because the periphery has no layout yet), and it writes the
 table of figures to `build/signoff/menvig.sim.checkerboard/spec/table.md`,
-with the values in `values.csv` beside it. `make test` takes about 15
-minutes on eight cores and 82 CPU-minutes in all (run F3). Its last line for
+with the values in `values.csv` beside it. `make test` takes about 17
+minutes on eight cores and 90 CPU-minutes in all (run H). Its last line for
 each configuration is signoff's verdict: only `SIGNOFF PASS` is signed off,
 and `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
+
+Two targets run outside CI: `make crossings` runs each block's shortest bench
+at the corner crossings, and `make idle-split` splits the idle current and the
+current with every footer held on by block and leakage path at the five
+corners at 125 C (about 5 CPU-minutes), into `build/idle_split`.
 
 The build needs ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic,
 Netgen, KLayout with its Python module, Python 3 with pytest, Yosys, OpenROAD
@@ -157,46 +176,50 @@ every bench at each corner and holds each figure to its limit.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, symbol and schematic each |
-| `spice/` | Levels above the leaves, one subcircuit a file; `menvig_macro.sp`, `sram_row.sp`, `sram_array.sp` and `sram_array_lvs.sp` are typed out by the scripts beside them |
+| `spice/` | Levels above the leaves, one subcircuit a file; `menvig_macro.sp`, `sram_row.sp`, `sram_array.sp` and `sram_array_lvs.sp` are typed out by the scripts beside them, the array's from the line values in `array_lines.json`, which `menvig/measure_lines.py` measures from the drawn core |
 | `layout/` | The Magic script that draws the core, and the script that renders its picture |
 | `rtl/` | The sequencer `menvig_seq` |
 | `model/` | The real-number SystemVerilog model of the macro, `menvig_model` |
 | `tb/` | The sequencer's d_cosim driver for the transistor benches, its self-checking bench around the model, the model's corner bench, and the scripts that run them |
 | `flow/` | The stock OpenROAD flow's configuration for the sequencer, and the script that runs it |
-| `benches/` | ngspice decks, one for each figure group; the two margin decks are typed out by `margin_benches.py`, and the model's block decks by `model_benches.py` |
-| `menvig/`, `tests/` | Stimulus writer, butterfly measurement, the model bench and the layout rule scripts, with their pytest tests, cases and planted faults |
+| `benches/` | ngspice decks, one for each figure group; the two margin decks are typed out by `margin_benches.py`, and the model's block decks by `model_benches.py`; `idle_split.sp` runs outside CI |
+| `menvig/`, `tests/` | Stimulus writer, butterfly measurement, the model bench, the measurement of the drawn core's lines and the layout rule scripts, with their pytest tests, cases and planted faults |
 | `signoff/` | The two configurations, the copied limits and the open items |
 | `doc/` | Datasheet, design review, design notes, the plots and the script that draws them |
 
 ## CPU time
 
-Run F3 took 82.1 CPU-minutes in all (user and system time of `.ci/run` and
-everything it started) and 15.0 minutes on eight cores. Its longest run, the
-full array, took 10.7 minutes. Each figure below is the mean time of one run
-in run F3, from the start of its deck or command to its last output, which
+Run H took 89.6 CPU-minutes in all (user and system time of `.ci/run` and
+everything it started) and 17.1 minutes on eight cores. Its longest run, the
+full array, took 10.3 minutes. Each figure below is the mean time of one run
+in run H, from the start of its deck or command to its last output, which
 for one ngspice thread is close to its CPU time. The flow runs on two
-threads, so its CPU time is at most twice its 68 s. With eight runs at a time
+threads, so its CPU time is at most twice its 64 s. With eight runs at a time
 on eight cores a run takes 5 to 15% longer than alone. The planted faults
-rerun `column` and `model` at five corners each, `sequencer_bench` once and
-the core's LVS, 99 s on eight cores for the menvig faults.
+rerun `column` and `model` at five corners each, `sequencer_bench` twice and
+the core's LVS, 235 s on eight cores for the menvig faults. `read_access`
+reads two macros, the benign word and the one that the bitline coupling
+hurts most, and `model` runs a whole-macro read, idle point and hold curve
+of its own at each corner.
 
 | Configuration | Bench or check | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|---|
-| menvig | checkerboard | 10 | 130 s | F3 |
-| menvig | full_array | 1 | 10.7 min | F3 |
-| menvig | read_access | 10 | 28 s | F3 |
-| menvig | supply_current | 1 | 3.0 min | F3 |
-| menvig | idle | 11 | 30 s | F3 |
-| menvig | decoder | 5 | 18 s | F3 |
-| menvig | column | 5, and 5 more under a planted fault | 24 s | F3 |
-| menvig | footer | 10 | 0.6 s | F3 |
-| menvig | write_margin | 20 | 0.3 s | F3 |
-| menvig | hold_margin | 300 | 1.0 s | F3 |
-| menvig | read_margin | 300 | 1.2 s | F3 |
-| menvig | sense_offset | 310 | 1.9 s | F3 |
-| menvig | model | 5, and 5 more under a planted fault | 43 s | F3 |
-| menvig | sequencer_bench | 1, and 1 more under a planted fault | 0.7 s | F3 |
-| menvig | sequencer_flow | 1 | 68 s on two threads | F3 |
-| sram_array | DRC, LVS and extraction of three cells | 1 | 17 s | F3 |
-| sram_array | array_retention | 5 | 10 s | F3 |
-| sram_array | layout_rules | 1 | 3 s | F3 |
+| menvig | checkerboard | 10 | 129 s | H |
+| menvig | full_array | 1 | 10.3 min | H |
+| menvig | read_access | 10 | 61 s | H |
+| menvig | reset_access | 2 | 200 s | H |
+| menvig | supply_current | 1 | 2.7 min | H |
+| menvig | idle | 11 | 12 s | H |
+| menvig | decoder | 5 | 14 s | H |
+| menvig | column | 5, and 5 more under a planted fault | 17 s | H |
+| menvig | footer | 10 | 0.4 s | H |
+| menvig | write_margin | 20 | 0.2 s | H |
+| menvig | hold_margin | 300 | 0.9 s | H |
+| menvig | read_margin | 300 | 0.9 s | H |
+| menvig | sense_offset | 310 | 1.4 s | H |
+| menvig | model | 5, and 5 more under a planted fault | 85 s | H |
+| menvig | sequencer_bench | 1, and 2 more under planted faults | 1.0 s | H |
+| menvig | sequencer_flow | 1 | 64 s on two threads | H |
+| sram_array | DRC, LVS and extraction of three cells | 1 | 15 s | H |
+| sram_array | array_retention | 5 | 8 s | H |
+| sram_array | layout_rules | 1 | 4 s | H |
