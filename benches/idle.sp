@@ -76,9 +76,10 @@ set num_threads=1
 
 * At -40 C the first point's Newton iterations can run out before gmin
 * stepping starts on a well-conditioned path, and then every stepping fails.
-* Nodes that only capacitors reach (the lines' coupling) leave the first
-* point singular at ss_cold, 125 C, so each node gets 1e15 ohm to ground,
-* under 30 pA over the whole macro.
+* In idle each row's source line reaches the rest of the circuit only
+* through off footers, the clamp's subthreshold current and cell leakage,
+* which leaves the first point near-singular at ss_cold, 125 C. Each node
+* gets 1e15 ohm to ground: 10925 equations at 1.08 V draw at most 12 pA.
 option itl1=1000 rshunt=1e15
 dc vset 1 0 -0.25
 let supply = v(vdd)[4]

@@ -64,7 +64,8 @@ The access edge here is the clock edge at the sequencer's flip-flops. The
 routed sequencer adds 0.36 ns of clock insertion delay at the slow corner
 (through two ``sg13g2_buf_4``, with the flow's 1.05 late derate,
 ``6_finish.rpt`` of run R3) and 0.12 ns from the output flip-flops to the
-sequencer's pins (OpenSTA on the routed database and parasitics of run R3).
+sequencer's pins (a ``report_checks`` typed by hand into OpenSTA on run
+R3's routed database and parasitics; no committed script repeats it).
 Counted from the clock at the sequencer's clock pin, the slowest read is
 0.48 ns longer than ``read_access`` gives: 4.65 ns against the 5 ns
 limit. The benches leave both out, since they start each sequencer output
@@ -285,9 +286,11 @@ clears them on the fourth rising ``clk`` edge after ``rst_n`` fell, 3.75 to
 5 ns later at 800 MHz. Until then the row's footer stays closed, precharge
 stays off and the decoder keeps its row, so nothing but the falling word
 line touches the array. At ss_cold, 1.08 V, 125 C the far word line of a
-write cut by reset is below 0.1 V 2.70 ns after ``rst_n`` falls, and
-precharge turns on 0.93 ns after the edge that clears ``pre_n``, at least
-4.68 ns after ``rst_n`` (run R2, extracted).
+write cut by reset is below 0.1 V 2.56 ns after ``rst_n`` falls, and the
+column's precharge gate reaches VDD - 0.4 V 0.94 ns after the edge that
+clears ``pre_n``, at least 4.69 ns after ``rst_n`` (run R4, extracted).
+At ff_hot, 1.32 V, -40 C the same steps take 0.89 ns from ``WL_EN`` and
+0.14 ns from ``PRE_N`` at the macro's pins (run R4).
 
 What a reset does to the access under way:
 
@@ -334,9 +337,10 @@ outlast the chain, and twice with the clock stopped. After each reset it
 reads every row back through the model and fails on any word other than
 the one being written that changed. ``reset_access`` cuts a read of row 15
 and a write of row 14 of the whole macro 3 ns after their access edges,
-when the far word line of the cut row is at 96.8 % of VDD or more, writes
+when the far word line of the cut row is at 92.6 % of VDD or more (the
+cut write at ss_cold, 125 C, run H), writes
 row 14 again and reads all 16 rows back. It read no wrong bit at ss_cold,
-125 C or at ff_hot, -40 C (run R1, extracted), in 167 and 209 CPU seconds.
+125 C or at ff_hot, -40 C (run H, extracted).
 The sequencer with its reset chain went through the stock flow with no
 route violation, setup slack 0.066 ns and hold slack 0.133 ns at the slow
 and fast corners with the 5 % derate (run R3).
@@ -655,9 +659,8 @@ at every corner (run H). The access budget above is at ss_cold and 125 C, a
 point that the ``model`` bench in CI does not run, so it comes from run B2
 outside CI, at the same commit as run H.
 
-Runs R1 and R2 of the reset section were made before the word-line driver
-was narrowed to 4.0 um. Their timings are of the older driver, and
-``reset_access`` holds the newer one in run H.
+Runs R1 and R2 were made before the word-line driver was narrowed to
+4.0 um; the reset section's timings come from run R4, after it.
 
 The sense amplifier's noise was not estimated. Its offset comes from the
 30-sample mismatch run alone. The passive corners do not scale the extracted
@@ -699,3 +702,8 @@ Runs
    * - R3
      - ``signoff sim signoff/menvig.toml sequencer_flow --corner tt`` at
        25ae986, outside CI
+   * - R4
+     - ``reset_access`` at c94efc7 with its save line widened to the cut
+       rows' word and select lines, storage nodes and column controls, at
+       ss_cold and 125 C and at ff_hot, 1.32 V and -40 C, outside CI; the
+       same waveforms set the model's reset timing

@@ -833,23 +833,31 @@ the fourth rising edge after the reset, and only ``wl_en``, ``wen``, ``sae``,
 ``d_q`` and ``busy`` clear at once. In the same run the far word line is
 below 0.1 V 2.70 ns after ``rst_n`` and precharge turns on 5.43 ns after it.
 With the reset just before a clock edge the clear comes 3.75 ns after it, so
-at least 1.98 ns of margin remains. We first held ``d_q`` as well, which put
-the chain's clear behind the enable on the input path and left -0.018 ns of
-setup slack. ``d_q`` now clears at once, since the write drivers are off by
-then and only the row being written sees it, and the flow gives +0.066 ns
-(run R3).
+at least 1.98 ns of margin remains. With the narrower driver (run R4 of
+the datasheet) the word line is below 0.1 V 2.56 ns after ``rst_n`` and
+precharge turns on at least 4.69 ns after it, 2.13 ns of margin. We first
+held ``d_q`` as well, which put the chain's clear behind the enable on the
+input path and left -0.018 ns of setup slack. ``d_q`` now clears at once,
+since the write drivers are off by then and only the row being written sees
+it, and the flow gives +0.066 ns (run R3).
 
 The old order did not lose a bit on transistors. ``reset_access`` with the
 sequencer of 4c6026f read every row right at ss_cold, 125 C and at ff_hot,
 -40 C (run R2). Precharge on under an open word line is a read with the
 bitlines held high, and SRC rises slowly once the footer opens, so the cells
 kept their data in these runs. The new order removes the hazard rather than
-relying on that margin. The model holds the far word line's fall (2.30 ns
-from the WL_EN pin) and the precharge's turn-on (0.52 ns from the PRE_N pin)
-from run R2 at every corner, and marks the open row unknown when the footer
-or precharge lets go first, so ``sequencer_bench`` fails on the old order
-and on the planted fault that clears the held outputs from the chain's first
-stage.
+relying on that margin. The model first held the far word line's fall
+(2.30 ns from the WL_EN pin) and the precharge's turn-on (0.52 ns from the
+PRE_N pin) from run R2 at ss_cold, 125 C, with the 5.6 um word-line driver.
+With the 4.0 um driver and the two-inverter PRE_N buffer, run R4 gives a
+fall of at most 1.97 ns (ss_cold, 125 C) and a turn-on, taken as the
+column's precharge gate at VDD - 0.4 V, of at least 0.14 ns (ff_hot,
+1.32 V, -40 C). The old turn-on was not the quickest one, so the model now
+holds the slowest fall and the quickest turn-on at every corner: 1.83 ns
+between the two pins, against 1.78 ns before. It marks the open row unknown
+when the footer or precharge lets go first, so ``sequencer_bench`` fails on
+the old order and on the planted fault that clears the held outputs from
+the chain's first stage, which leaves at most one clock period, 1.25 ns.
 
 ``reset_access`` takes 167 CPU seconds at ss_cold, 125 C and 209 at ff_hot,
 -40 C (run R1), for two cut accesses, one write and 16 reads in 201.5 ns of
@@ -1088,13 +1096,20 @@ Idle operating point at ss_cold, 125 C with the measured lines
 --------------------------------------------------------------
 
 With the measured lines and the narrower word-line driver in, the idle
-bench's first operating point at ss_cold, 125 C failed: gmin stepping,
-source stepping and the transient start all gave up. The lines' coupling
-leaves nodes that only capacitors reach, which are singular in DC. The same
-deck with 1e15 ohm from every node to ground (``option rshunt``) converged by
-dynamic gmin stepping and gave 57.288 nA where the default solver without it
-gave 57.286 nA. The 1e15 ohm add at most 30 pA over the macro. The idle
-deck and the split deck now set it, beside ``itl1=1000``.
+bench's first operating point at ss_cold, 125 C failed: dynamic gmin
+stepping, true gmin stepping and source stepping all gave up, each after a
+"singular matrix" warning on a row's source line (``xm.xarr.xr4.src_c6``).
+No node of ``sram_row`` or ``sram_array`` is reached by capacitors alone (a
+walk over both netlists found none). In idle a row's source line is held
+to the rest of the circuit only by its off footers, the clamp's subthreshold
+current and the leakage of its cells' pull-downs, all far below the
+solver's pivot threshold at the starting guess; ngspice gave the same
+warning on ``xm.xarr.xr9.src_l0`` at 4c6026f, where the point still
+converged. With 1e15 ohm from every node to ground (``option rshunt``) the
+point converges by dynamic gmin stepping and gives 57.288 nA. The deck has
+10925 circuit equations (``rusage equations``), so at 1.08 V the shunts
+draw at most 12 pA, 0.02 % of that figure. The idle deck and the split deck
+now set it, beside ``itl1=1000``.
 
 Planted fault stopped the model bench
 -------------------------------------

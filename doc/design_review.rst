@@ -298,8 +298,9 @@ except where a row names another run:
        datasheet's access budget: 0.36 ns of insertion and 0.12 ns from
        the output flip-flops to the pins, 0.48 ns on top of
        ``read_access``.
-     - The datasheet's access budget, from run R3's reports, against run
-       H's ``read_access``.
+     - The datasheet's access budget, from run R3's ``6_finish.rpt`` and a
+       hand OpenSTA query on run R3's routed database (not in CI), against
+       run H's ``read_access``.
    * - L2
      - The datasheet's fastest access came from runs at 1.08 V only, and
        the earliest change of ``q``, which sets the hold time that a user

@@ -15,16 +15,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from menvig.layout_rules import LayoutError, load
+from menvig.layout_rules import ACTIV, METALS, LayoutError, load
 
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
-METAL1 = (8, 0)
+METAL1 = METALS["Metal1"]
 VIA1 = (19, 0)
-METAL2 = (10, 0)
+METAL2 = METALS["Metal2"]
 VIA2 = (29, 0)
-METAL3 = (30, 0)
+METAL3 = METALS["Metal3"]
 LAYERS = {"activ": ACTIV, "gatpoly": GATPOLY, "cont": CONT, "metal1": METAL1,
           "via1": VIA1, "metal2": METAL2, "via2": VIA2, "metal3": METAL3}
 LABEL_LAYERS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3"}

@@ -56,13 +56,16 @@ module menvig_model (
   // sequencer register clock to output, from the kit's slow Liberty
   real clock_to_q_ns = 0.398282;
 
-  // A write cut by reset at ss_cold, 1.08 V, 125 C (reset_access bench):
-  // counted from the sequencer's pins, the far word line falls below 0.1 V
-  // 2.30 ns after WL_EN, and precharge starts to turn on 0.52 ns after PRE_N
-  // (the footer, after SEL_EN, comes later). Both are held at every corner
-  // and supply, because the model bench does not measure them.
-  real word_line_off_ns = 2.30;
-  real release_ns = 0.52;
+  // Accesses cut by reset in the reset_access deck with the word line, select
+  // line and column controls saved (run R4), counted from the sequencer's
+  // pins. The far word line falls below 0.1 V at most 1.97 ns after WL_EN
+  // (a cut write at ss_cold, 1.08 V, 125 C), and the column's precharge gate
+  // is VDD - 0.4 V at least 0.14 ns after PRE_N (ff_hot, 1.32 V, -40 C); the
+  // footer, after SEL_EN, comes later. The slowest fall and the quickest
+  // release are held at every corner and supply, because the model bench
+  // does not measure them.
+  real word_line_off_ns = 1.97;
+  real release_ns = 0.14;
 
   // alpha-power law for the delays at another supply
   real threshold_v = 0.40;

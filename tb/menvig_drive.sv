@@ -61,14 +61,25 @@ module menvig_drive #(
   int          writes = 0;
   int          resets = 0;
 
-  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);
+  // One request held from a falling edge to the next, so that the sequencer
+  // takes it on the rising edge between them, the access edge.
+  task automatic request(input logic write, input logic [3:0] address, input logic [15:0] data,
+                         output realtime access_edge);
     @(negedge clk);
     req  = 1'b1;
     we   = write;
     addr = address;
     din  = data;
+    @(posedge clk);
+    access_edge = $realtime;
     @(negedge clk);
     req = 1'b0;
+  endtask
+
+  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data);
+    realtime access_edge;
+
+    request(write, address, data, access_edge);
 
     // sample q on the phase-6 edge
     repeat (6) @(posedge clk);
@@ -89,16 +100,7 @@ module menvig_drive #(
   task automatic cut_access(input logic write, input logic [3:0] address, input logic [15:0] data);
     realtime access_edge;
 
-    @(negedge clk);
-    req  = 1'b1;
-    we   = write;
-    addr = address;
-    din  = data;
-    @(posedge clk);
-    access_edge = $realtime;
-    @(negedge clk);
-    req = 1'b0;
-
+    request(write, address, data, access_edge);
     #(access_edge + reset_ps - $realtime) rst_n = 1'b0;
     if (write) memory[address] = 'x;
     resets++;

@@ -388,6 +388,19 @@ module menvig_seq_bench;
     settle(1);
   endtask
 
+  // A request with a drawn word, held until the sequencer takes it; start is
+  // the time it was taken.
+  task automatic raise_request(input bit write, input logic [3:0] address, output realtime start);
+    @(negedge clk);
+    req = 1'b1;
+    we = write;
+    addr = address;
+    din = draw_word();
+    @(accepted);
+    start = $realtime;
+    #(PERIOD_PS / 4) req = 1'b0;
+  endtask
+
   // Reset in every phase of a write and of a read, with pulses that end
   // before the next edge, span two edges and outlast the chain.
   task automatic reset_test();
@@ -401,14 +414,7 @@ module menvig_seq_bench;
       for (int kind = 0; kind < 2; kind++) begin
         address = draw(WORDS);
 
-        @(negedge clk);
-        req = 1'b1;
-        we = kind;
-        addr = address;
-        din = draw_word();
-        @(accepted);
-        start = $realtime;
-        #(PERIOD_PS / 4) req = 1'b0;
+        raise_request(kind, address, start);
         #(start + p * PERIOD_PS + RESET_DELAY_PS - $realtime) rst_n = 1'b0;
         resets++;
 
@@ -431,13 +437,7 @@ module menvig_seq_bench;
     // ones wait for the clock to run again.
     for (int kind = 0; kind < 2; kind++) begin
       address = draw(WORDS);
-      @(negedge clk);
-      req = 1'b1;
-      we = kind;
-      addr = address;
-      din = draw_word();
-      @(accepted);
-      #(PERIOD_PS / 4) req = 1'b0;
+      raise_request(kind, address, start);
       @(posedge clk) #(PERIOD_PS / 4) clock_on = 1'b0;
       #(4 * PERIOD_PS) rst_n = 1'b0;
       resets++;
