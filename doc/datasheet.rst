@@ -703,7 +703,7 @@ Runs
      - ``signoff sim signoff/menvig.toml sequencer_flow --corner tt`` at
        25ae986, outside CI
    * - R4
-     - ``reset_access`` at c94efc7 with its save line widened to the cut
+     - ``reset_access`` at 00116ca with its save line widened to the cut
        rows' word and select lines, storage nodes and column controls, at
        ss_cold and 125 C and at ff_hot, 1.32 V and -40 C, outside CI; the
        same waveforms set the model's reset timing
