@@ -57,11 +57,11 @@ module menvig_model (
   real clock_to_q_ns = 0.398282;
 
   // Accesses cut by reset in the reset_access deck with the word line, select
-  // line and column controls saved (run R4), counted from the sequencer's
-  // pins. The far word line falls below 0.1 V at most 1.97 ns after WL_EN
-  // (a cut write at ss_cold, 1.08 V, 125 C), and the column's precharge gate
-  // is VDD - 0.4 V at least 0.14 ns after PRE_N (ff_hot, 1.32 V, -40 C); the
-  // footer, after SEL_EN, comes later. The slowest fall and the quickest
+  // line and column controls saved (run R4 of the datasheet), counted from
+  // the sequencer's pins. The far word line falls below 0.1 V at most
+  // 1.97 ns after WL_EN (a cut write at ss_cold, 1.08 V, 125 C), and the
+  // column's precharge gate is VDD - 0.4 V at least 0.14 ns after PRE_N
+  // (ff_hot, 1.32 V, -40 C); the footer, after SEL_EN, comes later. The slowest fall and the quickest
   // release are held at every corner and supply, because the model bench
   // does not measure them.
   real word_line_off_ns = 1.97;
