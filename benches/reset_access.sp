@@ -1,7 +1,9 @@
 * Menvig reset in the middle of an access
 * The array starts in retention holding a checkerboard. A read of row 15 and
-* a write of row 14 are each cut by rst_n while the far word line is fully up.
-* Row 14 is then written again and every row is read back.
+* a write of row 14 are each cut by rst_n 3 ns after their access edges,
+* while the far word line is still up. The write's WL_EN is still high then;
+* the read's fell on its own edge 0.5 ns before, and its sense amplifiers are
+* on. Row 14 is then written again and every row is read back.
 
 .include spice/sram_row.sp
 .include spice/sram_array.sp

@@ -338,9 +338,11 @@ reads every row back through the model and fails on any word other than
 the one being written that changed. ``reset_access`` cuts a read of row 15
 and a write of row 14 of the whole macro 3 ns after their access edges,
 when the far word line of the cut row is at 92.6 % of VDD or more (the
-cut write at ss_cold, 125 C, run H), writes
-row 14 again and reads all 16 rows back. It read no wrong bit at ss_cold,
-125 C or at ff_hot, -40 C (run H, extracted).
+cut write at ss_cold, 125 C, run H). The write's ``wl_en`` is still high
+then; the read's has fallen on its own edge 0.5 ns before, and its sense
+amplifiers are on. The bench then writes row 14 again and reads all 16
+rows back. It read no wrong bit at ss_cold, 125 C or at ff_hot, 1.32 V,
+-40 C (run H, extracted).
 The sequencer with its reset chain went through the stock flow with no
 route violation, setup slack 0.066 ns and hold slack 0.133 ns at the slow
 and fast corners with the 5 % derate (run R3).
