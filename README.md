@@ -66,49 +66,49 @@ extracted layout and the rest is schematic.
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | J |
-| Full array bit errors | 0 | 0 | tt | extracted | J |
-| Read access, access edge to latched data | at most 5 ns | 4.166 ns | ss_cold, 1.08 V, 125 C | extracted | J |
-| Read access, stretch | at most 3.5 ns | 4.166 ns, missed | ss_cold, 1.08 V, 125 C | extracted | J |
-| Idle current, rows in retention | at most 8 uA | 1.520 uA | ff_hot | extracted | J |
-| Idle over footers held on, stretch | at most 0.30 | 0.468, missed | sf, 1.08 V, 125 C | extracted | J |
-| Hold margin, lowest of 30 samples | at least 100 mV | 251.8 mV | ff_hot, 1.08 V, 125 C | extracted | J |
-| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | J |
-| Supply current at 100 MHz, reads and writes | at most 400 uA | 135.5 uA | tt | extracted | J |
-| Model idle current against the whole macro's | within 25% | 0.50% | ss_cold | model against extracted | J |
-| Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | J |
-| Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | J |
-| Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.066 ns | slow and fast | stock OpenROAD flow | J |
-| Sequencer hold slack, 5% derate | at least 0 | 0.133 ns | slow and fast | stock OpenROAD flow | J |
+| Checkerboard bit errors, critical row and column | 0 | 0 | every corner, -40 and 125 C | extracted | K |
+| Full array bit errors | 0 | 0 | tt | extracted | K |
+| Read access, access edge to latched data | at most 5 ns | 4.166 ns | ss_cold, 1.08 V, 125 C | extracted | K |
+| Read access, stretch | at most 3.5 ns | 4.166 ns, missed | ss_cold, 1.08 V, 125 C | extracted | K |
+| Idle current, rows in retention | at most 8 uA | 1.520 uA | ff_hot | extracted | K |
+| Idle over footers held on, stretch | at most 0.30 | 0.468, missed | sf, 1.08 V, 125 C | extracted | K |
+| Hold margin, lowest of 30 samples | at least 100 mV | 251.8 mV | ff_hot, 1.08 V, 125 C | extracted | K |
+| Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | K |
+| Supply current at 100 MHz, reads and writes | at most 400 uA | 135.5 uA | tt | extracted | K |
+| Model idle current against the whole macro's | within 25% | 0.50% | ss_cold | model against extracted | K |
+| Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | K |
+| Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | K |
+| Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.066 ns | slow and fast | stock OpenROAD flow | K |
+| Sequencer hold slack, 5% derate | at least 0 | 0.133 ns | slow and fast | stock OpenROAD flow | K |
 
 The project's own rows, held like the specification's:
 
 | Figure | Limit | Value | Worst at | Source | Run |
 |---|---|---|---|---|---|
-| Model's read of the far word through `menvig_seq`, wrong bits | 0 | 0 | every corner | model | J |
-| Model idle current between grid points against the whole macro's | within 25% | 4.4% | tt, 1.26 V, 40 C | model against extracted | J |
-| Model read access against the whole macro's | within 5% | 1.6% | ss_cold | model against extracted | J |
-| Model hold margin less the whole row's, nominal | -10 to 10 mV | -0.6 mV | tt | model against extracted | J |
-| Reset in a read and in a write, wrong bits read back from all 16 rows | 0 | 0 | ss_cold 125 C, ff_hot -40 C | extracted | J |
-| Far word line of the cut access as the reset lands, of VDD | at least 90% | 92.6% | ss_cold, 125 C | extracted | J |
-| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.2 mV | ff_hot, -40 C | schematic, extracted loads | J |
-| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | J |
-| Bitline split as SAE reaches the last columns, worse of 0x5555 and 0xFFFF | at least 92 mV | 114.5 mV | ss_cold, 1.08 V, 125 C | extracted | J |
-| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | J |
-| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | J |
-| SRC at the far cell under a row's read | at most 80 mV | 69.8 mV | ff_hot, -40 C | extracted | J |
-| Idle SRC level, every row | 150 to 350 mV | 185.2 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | J |
-| Outputs holding the word read at the end of `read_access`, wrong bits | 0 | 0 | every corner, -40 and 125 C | extracted | J |
-| Storage nodes not at a rail at the idle point | 0 | 0 | every corner, -40 and 125 C | extracted | J |
-| Checkerboard load cells that changed state | 0 | 0 | every corner, -40 and 125 C | extracted | J |
-| Time points with WEN high while precharge is on | 0 | 0 | every corner, -40 and 125 C | extracted | J |
-| Unselected rows whose SL or WL rises | 0 | 0 | every corner | extracted | J |
-| Column reads latched wrong | 0 | 0 | every corner | extracted | J |
-| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | J |
-| Drawn array alone, storage nodes off their rail and cells off the checkerboard | 0 | 0 | every corner | extracted | J |
-| DRC and LVS of the cell, footer and array | no error, match | met | | layout | J |
-| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | J |
-| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | J |
+| Model's read of the far word through `menvig_seq`, wrong bits | 0 | 0 | every corner | model | K |
+| Model idle current between grid points against the whole macro's | within 25% | 4.4% | tt, 1.26 V, 40 C | model against extracted | K |
+| Model read access against the whole macro's | within 5% | 1.6% | ss_cold | model against extracted | K |
+| Model hold margin less the whole row's, nominal | -10 to 10 mV | -0.6 mV | tt | model against extracted | K |
+| Reset in a read and in a write, wrong bits read back from all 16 rows | 0 | 0 | ss_cold 125 C, ff_hot -40 C | extracted | K |
+| Far word line of the cut access as the reset lands, of VDD | at least 90% | 92.6% | ss_cold, 125 C | extracted | K |
+| Sense amplifier offset, sigma of 30 samples | at most 14 mV | 12.2 mV | ff_hot, -40 C | schematic, extracted loads | K |
+| Sense amplifier offset, systematic | -8 to 8 mV | -5.5 mV | ff_hot, -40 C | schematic, extracted loads | K |
+| Bitline split as SAE reaches the last columns, worse of 0x5555 and 0xFFFF | at least 92 mV | 114.5 mV | ss_cold, 1.08 V, 125 C | extracted | K |
+| Write trip of the cell | at least 120 mV | 172.7 mV | sf, 1.32 V, 125 C | extracted | K |
+| Footer off current over the row's leakage | at most 0.2 | 0.148 | fs, 125 C | extracted | K |
+| SRC at the far cell under a row's read | at most 80 mV | 69.8 mV | ff_hot, -40 C | extracted | K |
+| Idle SRC level, every row | 150 to 350 mV | 185.2 to 288.3 mV | fs 125 C, ss_cold -40 C | extracted | K |
+| Outputs holding the word read at the end of `read_access`, wrong bits | 0 | 0 | every corner, -40 and 125 C | extracted | K |
+| Storage nodes not at a rail at the idle point | 0 | 0 | every corner, -40 and 125 C | extracted | K |
+| Checkerboard load cells that changed state | 0 | 0 | every corner, -40 and 125 C | extracted | K |
+| Time points with WEN high while precharge is on | 0 | 0 | every corner, -40 and 125 C | extracted | K |
+| Unselected rows whose SL or WL rises | 0 | 0 | every corner | extracted | K |
+| Column reads latched wrong | 0 | 0 | every corner | extracted | K |
+| Drawn array alone in retention | at most 4 uA | 0.92 uA | ff_hot | extracted | K |
+| Drawn array alone, storage nodes off their rail and cells off the checkerboard | 0 | 0 | every corner | extracted | K |
+| DRC and LVS of the cell, footer and array | no error, match | met | | layout | K |
+| N+ areas farther than 20 um from a tie (own script) | 0 | 0, farthest 2.96 um | | layout | K |
+| Spaces beside wide metal under the rule (own script) | 0 | 0, least 0.240 um | | layout | K |
 
 The 0.30 stretch ratio is met at ff_hot (0.243), fs (0.213) and tt (0.288)
 at 125 C and missed at ss_cold (0.362) and sf (0.468) at 125 C, where the
@@ -126,7 +126,8 @@ core's area is 6510 um2 (95.6 x 68.1 um with its footers and dummy ring).
 
 | Run | Command |
 |---|---|
-| J | `.ci/run` (that is, `make test`) on a clean clone of d27b593 with an empty `HOME`, on eight cores: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all five planted faults caught. Every figure above came out as in run H at c94efc7, the run that the datasheet's plots were drawn from |
+| K | `.ci/run` (that is, `make test`) on a clean clone of ba84c12 with an empty `HOME`, held to two cores with `taskset -c 0,1` as on the CI machine: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all five planted faults caught. Every figure above came out as in run H at c94efc7, the run that the datasheet's plots were drawn from |
+| J | The same on a clean clone of d27b593, on eight cores, with the same figures |
 | B2 | `signoff sim signoff/menvig.toml model --corner ss_cold --at temp=125` at c94efc7, outside CI, for the datasheet's access budget |
 | L2 | `signoff sim signoff/menvig.toml read_access --corner ff_hot --at vdd=1.32 --at temp=-40` at c94efc7, outside CI, for the fastest read and the first output change |
 | C | `make crossings` at a79f0ef, outside CI (design notes, "Corner crossings") |
@@ -150,8 +151,9 @@ lines are signoff's rows for the checkerboard at -40 and 125 C, such as
 `row checkerboard_corners, met on the schematic: 0 bits (at most 0)` (signoff
 says schematic because the periphery has no layout yet), and it writes the
 table of figures to `build/signoff/menvig.sim.checkerboard/spec/table.md`,
-with the values in `values.csv` beside it. `make test` takes about 19
-minutes on eight cores and 100 CPU-minutes in all (run J). Its last line for
+with the values in `values.csv` beside it. `make test` takes about 53
+minutes on two cores (run K) and 19 minutes on eight (run J), and about 99
+CPU-minutes in all. Its last line for
 each configuration is signoff's verdict: only `SIGNOFF PASS` is signed off,
 and `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
@@ -189,45 +191,46 @@ every bench at each corner and holds each figure to its limit.
 
 ## CPU time
 
-Run J took 99.9 CPU-minutes in all (user and system time of `.ci/run` and
-everything it started) and 18.5 minutes on eight cores. Its longest run, the
-full array, took 10.6 minutes. Each figure below is the mean time of one run
-in run J, from the start of its deck or command to its last output, which
-for one ngspice thread is close to its CPU time. The flow runs on two
-threads, so its CPU time is at most twice its 62 s. With eight runs at a time
-on eight cores a run takes 5 to 15% longer than alone. The planted faults
-rerun `column` and `model` at five corners each, `sequencer_bench` twice and
-the core's LVS, 286 s on eight cores and 9.9 CPU-minutes of runs for the
-menvig faults. `read_access` reads two macros, the benign word and the one
-that the bitline coupling hurts most, and `model` runs a whole-macro read,
-idle point and hold curve of its own at each corner.
+Run K took 98.8 CPU-minutes in all (user and system time of `.ci/run` and
+everything it started) and 53.4 minutes on two cores. Its longest run, the
+full array, took 11.0 minutes. Each figure below is the mean time of one run
+in run K, from the start of its deck or command to its last output, which
+for one ngspice thread with a core of its own is close to its CPU time. The
+flow runs on two threads, so its time here includes the share of a core that
+it gave to the run beside it. The planted faults rerun `column` and `model`
+at five corners each, `sequencer_bench` twice and the core's LVS, 491 s on
+two cores for the menvig faults. Under the planted word-line driver fault
+the whole macro's read in `model` is slow to converge and, at sf, stops
+short, so those runs take about twice as long. `read_access` reads two
+macros, the benign word and the one that the bitline coupling hurts most,
+and `model` runs a whole-macro read, idle point and hold curve of its own at
+each corner.
 
-The same benches took 89.6 CPU-minutes in run H at c94efc7. Between the
-two commits only comments, the model's reset timing and the test benches'
-request steps changed, and every figure came out the same. Most benches
-ran 10 to 20% longer in run J while the checkerboard and the read ran no
-longer, so we take the spread to be the machine's. The whole of CI now sits
-at the 100-minute limit, with no room for a new bench until time is found
-in the existing ones.
+Run J, on eight cores, took 99.9 CPU-minutes and 18.5 minutes, and run H at
+c94efc7 took 89.6 CPU-minutes on eight cores. Between c94efc7 and ba84c12
+only comments, the model's reset timing and the test benches' request steps
+changed, and every figure came out the same, so the spread between runs is
+the machine's. The whole of CI sits just under the 100-minute limit, with no
+room for a new bench until time is found in the existing ones.
 
 | Configuration | Bench or check | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|---|
-| menvig | checkerboard | 10 | 127 s | J |
-| menvig | full_array | 1 | 10.6 min | J |
-| menvig | read_access | 10 | 56 s | J |
-| menvig | reset_access | 2 | 234 s | J |
-| menvig | supply_current | 1 | 3.0 min | J |
-| menvig | idle | 11 | 15 s | J |
-| menvig | decoder | 5 | 17 s | J |
-| menvig | column | 5, and 5 more under a planted fault | 21 s | J |
-| menvig | footer | 10 | 0.6 s | J |
-| menvig | write_margin | 20 | 0.2 s | J |
-| menvig | hold_margin | 300 | 1.0 s | J |
-| menvig | read_margin | 300 | 1.0 s | J |
-| menvig | sense_offset | 310 | 1.7 s | J |
-| menvig | model | 5, and 5 more under a planted fault | 95 s | J |
-| menvig | sequencer_bench | 1, and 2 more under planted faults | 0.8 s | J |
-| menvig | sequencer_flow | 1 | 62 s on two threads | J |
-| sram_array | DRC, LVS and extraction of three cells | 1 | 21 s | J |
-| sram_array | array_retention | 5 | 10 s | J |
-| sram_array | layout_rules | 1 | 3 s | J |
+| menvig | checkerboard | 10 | 112 s | K |
+| menvig | full_array | 1 | 11.0 min | K |
+| menvig | read_access | 10 | 55 s | K |
+| menvig | reset_access | 2 | 224 s | K |
+| menvig | supply_current | 1 | 2.9 min | K |
+| menvig | idle | 11 | 15 s | K |
+| menvig | decoder | 5 | 16 s | K |
+| menvig | column | 5, and 5 more under a planted fault | 20 s, 36 s under the fault | K |
+| menvig | footer | 10 | 0.5 s | K |
+| menvig | write_margin | 20 | 0.3 s | K |
+| menvig | hold_margin | 300 | 1.2 s | K |
+| menvig | read_margin | 300 | 1.0 s | K |
+| menvig | sense_offset | 310 | 1.9 s | K |
+| menvig | model | 5, and 5 more under a planted fault | 91 s, 176 s under the fault | K |
+| menvig | sequencer_bench | 1, and 2 more under planted faults | 0.8 s | K |
+| menvig | sequencer_flow | 1 | 104 s on two threads | K |
+| sram_array | DRC, LVS and extraction of three cells | 1 | 33 s | K |
+| sram_array | array_retention | 5 | 13 s | K |
+| sram_array | layout_rules | 1 | 3 s | K |
