@@ -108,10 +108,11 @@ as SAE reaches the last columns is 114.5 mV at this point, in the read of
 Idle current
 ~~~~~~~~~~~~
 
-Idle current peaks at ff_hot (1.32 V, 125 C). The blocks below are the
-``model`` bench's operating points at that corner, each with the block
-biased as it is in the macro's idle state. All figures are from run H, with
-the bit cell and footer extracted.
+Idle current peaks at ff_hot (1.32 V, 125 C). The blocks below are those of
+``menvig_macro`` on its ``VDD``, at the ``model`` bench's operating points at
+that corner, each with the block biased as it is in the macro's idle state.
+These figures are from run H, with the bit cell and footer extracted. The
+sequencer is on the last line and is not in the sum.
 
 .. list-table::
    :header-rows: 1
@@ -129,19 +130,24 @@ the bit cell and footer extracted.
      - 0.2932
    * - Control pin buffers
      - 0.0708
-   * - **Sum of the blocks** (the model's idle current)
+   * - **Sum of the blocks of** ``menvig_macro`` (the model's idle current)
      - **1.5201**
-   * - Whole macro by operating point, ``model`` bench
+   * - Whole ``menvig_macro`` by operating point, ``model`` bench
      - 1.5201
-   * - Whole macro, ``idle`` bench
+   * - Whole ``menvig_macro``, ``idle`` bench
      - 1.5201
-   * - Difference, whole macro less the blocks
+   * - Difference, whole ``menvig_macro`` less the blocks
      - 0.00005 (0.003 %)
+   * - Sequencer ``menvig_seq`` with its clock stopped, not in the sum.
+       Not measured at ff_hot, because the kit's Liberty has no fast corner
+       at 125 C. The flow's leakage at slow, 1.08 V, 125 C is given instead
+       (run P)
+     - 0.164
 
-The array draws about 61 % of the idle current at ff_hot and the periphery
-the rest. The design notes (Idle current against the footers-on current)
-split both the idle current and the current with every footer held on by
-block and by leakage path at every corner.
+The array draws about 61 % of the idle current of ``menvig_macro`` at ff_hot
+and the periphery the rest. The design notes (Idle current against the
+footers-on current) split both the idle current and the current with every
+footer held on by block and by leakage path at every corner.
 
 Ports
 -----
@@ -191,7 +197,9 @@ The macro is the sequencer ``menvig_seq`` and the transistor block
    * - ``q[15:0]``
      - out
      - ``VDD``
-     - read data from the column output latches, held until the next read
+     - read data from the column output latches, held until the next read.
+       The timing holds with one ``sg13g2_buf_1`` input on each ``q``, beyond
+       the macro's own 6.75 fF of output wire, as in ``read_access``
    * - ``VDD``
      - supply
      -
@@ -205,7 +213,7 @@ Inside the macro the sequencer's registers ``a_q``, ``d_q``, ``sel_en``,
 ``wl_en``, ``pre_n``, ``wen`` and ``sae`` drive ``A[3:0]``, ``D[15:0]``,
 ``SEL_EN``, ``WL_EN``, ``PRE_N``, ``WEN`` and ``SAE`` of ``menvig_macro``. In
 the benches a kit buffer (``sg13g2_buf_1``) drives each of those pins. The
-limits on supply current count ``VDD`` of ``menvig_macro`` alone.
+limits on supply and idle current count ``VDD`` of ``menvig_macro`` alone.
 
 Timing of an access
 -------------------
@@ -256,16 +264,19 @@ to back at 100 MHz. That edge is the access edge, phase 0.
    * - ``busy``
      - needed 0.25 ns before the next rising edge, in the same run
    * - ``q`` after a read
-     - valid at most 5 ns after the access edge; 4.166 ns at worst and
-       3.751 ns at best over the corners at 1.08 V (``read_access``, run H,
-       extracted), and 3.505 ns at ff, 1.32 V, -40 C (run L2). From the
-       clock at the sequencer's pin, 0.48 ns more (see Read access)
+     - with one ``sg13g2_buf_1`` input as the load on each ``q``, beyond the
+       macro's own 6.75 fF of output wire, valid at most 5 ns after the
+       access edge. A heavier load lengthens the access and was not
+       characterised. 4.166 ns at worst and 3.751 ns at best over the
+       corners at 1.08 V (``read_access``, run H, extracted), and 3.505 ns at
+       ff, 1.32 V, -40 C (run L2). From the clock at the sequencer's pin,
+       0.48 ns more (see Read access)
    * - ``q`` held
      - until the next read's output latch captures; a write leaves ``q``
-       as it was. The earliest change is 3.419 ns after the next read's
-       access edge, when the first output has moved a tenth of the supply,
-       at ff, 1.32 V, -40 C (run L2, extracted), so a user may take ``q``
-       up to 3.4 ns after that edge
+       as it was. With the same load on each ``q``, the earliest change is
+       3.419 ns after the next read's access edge, when the first output has
+       moved a tenth of the supply, at ff, 1.32 V, -40 C (run L2,
+       extracted), so a user may take ``q`` up to 3.4 ns after that edge
    * - next access
      - on the eighth edge after the access edge, or later
 
@@ -395,7 +406,8 @@ notes.
 Each row below gives the worst value over the corners that its limit names,
 with the corner where it was found.
 
-The specification's rows, from run H:
+The specification's rows, from run H, with the sequencer's own current
+beside the two rows on current (run P):
 
 .. list-table::
    :header-rows: 1
@@ -421,11 +433,19 @@ The specification's rows, from run H:
      - 4.166 ns
      - ss_cold, 125 C
      - extracted
-   * - Idle current, every row in retention
+   * - Idle current on ``VDD`` of ``menvig_macro``, every row in
+       retention, sequencer not counted
      - at most 8 uA
      - 1.520 uA
      - ff_hot
      - extracted
+   * - Sequencer ``menvig_seq`` with its clock stopped, Liberty leakage as
+       current
+     - none
+     - 0.164 uA at slow, 1.08 V, 125 C, and 0.078 uA at fast, 1.32 V,
+       -40 C. Not measured at ff_hot
+     - slow
+     - stock flow
    * - Hold margin in retention at 1.08 V, lowest of 30 samples
      - at least 100 mV
      - 251.8 mV
@@ -436,11 +456,18 @@ The specification's rows, from run H:
      - 233.6 mV
      - fs, 125 C
      - extracted
-   * - Supply current at 100 MHz, reads and writes alternating
+   * - Supply current on ``VDD`` of ``menvig_macro`` at 100 MHz, reads
+       and writes alternating, sequencer not counted
      - at most 400 uA
      - 135.5 uA
      - tt
      - extracted
+   * - Sequencer ``menvig_seq`` with its 800 MHz clock, Liberty power as
+       current
+     - none
+     - 2.23 mA at slow, 1.08 V, 125 C, and 2.80 mA at fast, 1.32 V, -40 C
+     - fast
+     - stock flow
    * - Model idle current against the whole macro's
      - within 25 %
      - 0.50 %
@@ -476,6 +503,19 @@ The specification's rows, from run H:
      - 0.133 ns
      - slow and fast together
      - stock flow
+
+The sequencer's figures are the power section of the flow's finish report
+(``6_finish.rpt``, run P) divided by the corner's supply. The report takes
+the kit's Liberty at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners and OpenSTA's default activity. Every input, ``rst_n`` too, toggles
+0.1 times a clock period at a duty of 0.5, the clock runs at 800 MHz and the
+internal nodes follow by propagation. The outputs carry only their routed
+wires. That is not the access pattern of the supply current row (it toggles
+``sae`` 4.6e8 times a second, where one read every 20 ns toggles it 1e8
+times), so these figures are estimates. The kit's Liberty has no fast corner
+at 125 C, so the sequencer's leakage at ff_hot was not measured. The idle
+figure holds with the sequencer's clock stopped. A running 800 MHz clock
+adds the sequencer's clocked power.
 
 The project's own rows, held like the specification's, also from run H:
 
@@ -704,6 +744,13 @@ Runs
    * - R3
      - ``signoff sim signoff/menvig.toml sequencer_flow --corner tt`` at
        25ae986, outside CI
+   * - P
+     - ``python3 flow/run_flow.py`` (the command of ``sequencer_flow``) at
+       8cd4149, outside CI. The power section of its ``6_finish.rpt``, and
+       the activity of the ports and of ``sae`` from ``get_property ...
+       activity``, typed by hand into OpenROAD on its final database (no
+       committed script repeats it). Its route and slack
+       figures equal run H's
    * - R4
      - ``reset_access`` at 00116ca with its save line widened to the cut
        rows' word and select lines, storage nodes and column controls, at

@@ -309,3 +309,10 @@ except where a row names another run:
      - One read at ff, 1.32 V, -40 C, with the first output's change.
      - The datasheet's timing table, from run L2.
 
+   * - L3
+     - The current rows silently left out the sequencer, and no load on
+       ``q`` was given.
+     - low
+     - Rows name ``menvig_macro``'s ``VDD``, the sequencer's Liberty power
+       stands beside them, and ``q``'s load is named.
+     - Datasheet and README, run P.

@@ -70,16 +70,26 @@ extracted layout and the rest is schematic.
 | Full array bit errors | 0 | 0 | tt | extracted | K |
 | Read access, access edge to latched data | at most 5 ns | 4.166 ns | ss_cold, 1.08 V, 125 C | extracted | K |
 | Read access, stretch | at most 3.5 ns | 4.166 ns, missed | ss_cold, 1.08 V, 125 C | extracted | K |
-| Idle current, rows in retention | at most 8 uA | 1.520 uA | ff_hot | extracted | K |
+| Idle current on `VDD` of `menvig_macro`, rows in retention, sequencer not counted | at most 8 uA | 1.520 uA | ff_hot | extracted | K |
+| Sequencer `menvig_seq` with its clock stopped, Liberty leakage as current | none | 0.164 uA at slow, 1.08 V, 125 C; 0.078 uA at fast, 1.32 V, -40 C; not measured at ff_hot | slow | stock OpenROAD flow | P |
 | Idle over footers held on, stretch | at most 0.30 | 0.468, missed | sf, 1.08 V, 125 C | extracted | K |
 | Hold margin, lowest of 30 samples | at least 100 mV | 251.8 mV | ff_hot, 1.08 V, 125 C | extracted | K |
 | Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | K |
-| Supply current at 100 MHz, reads and writes | at most 400 uA | 135.5 uA | tt | extracted | K |
+| Supply current on `VDD` of `menvig_macro` at 100 MHz, reads and writes, sequencer not counted | at most 400 uA | 135.5 uA | tt | extracted | K |
+| Sequencer `menvig_seq` with its 800 MHz clock, Liberty power as current | none | 2.23 mA at slow, 1.08 V, 125 C; 2.80 mA at fast, 1.32 V, -40 C | fast | stock OpenROAD flow | P |
 | Model idle current against the whole macro's | within 25% | 0.50% | ss_cold | model against extracted | K |
 | Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | K |
 | Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | K |
 | Sequencer setup slack, 800 MHz, 5% derate | at least 0 | 0.066 ns | slow and fast | stock OpenROAD flow | K |
 | Sequencer hold slack, 5% derate | at least 0 | 0.133 ns | slow and fast | stock OpenROAD flow | K |
+
+The specification's rows on supply and idle current count `VDD` of
+`menvig_macro` alone. The sequencer's own figures are the kit's Liberty power
+in the flow's finish report (run P) with OpenSTA's default activity, so they
+are estimates (datasheet, Electrical characteristics). Its leakage at ff_hot
+was not measured, because the kit's Liberty has no fast corner at 125 C. The
+idle figure holds with the sequencer's clock stopped, and a running 800 MHz
+clock adds the sequencer's clocked power.
 
 The project's own rows, held like the specification's:
 
@@ -130,6 +140,7 @@ core's area is 6510 um2 (95.6 x 68.1 um with its footers and dummy ring).
 | J | The same on a clean clone of d27b593, on eight cores, with the same figures |
 | B2 | `signoff sim signoff/menvig.toml model --corner ss_cold --at temp=125` at c94efc7, outside CI, for the datasheet's access budget |
 | L2 | `signoff sim signoff/menvig.toml read_access --corner ff_hot --at vdd=1.32 --at temp=-40` at c94efc7, outside CI, for the fastest read and the first output change |
+| P | `python3 flow/run_flow.py` (the command of `sequencer_flow`) at 8cd4149, outside CI: the power section of its `6_finish.rpt`, and the activity of the ports and of `sae` from `get_property ... activity`, typed by hand into OpenROAD on its final database (no committed script repeats it). Its route and slack figures equal run K's |
 | C | `make crossings` at a79f0ef, outside CI (design notes, "Corner crossings") |
 | M | `make` on a clean clone of bf5d885 with an empty `HOME`, on two cores |
 
