@@ -744,15 +744,15 @@ Runs
    * - R3
      - ``signoff sim signoff/menvig.toml sequencer_flow --corner tt`` at
        25ae986, outside CI
-   * - P
-     - ``python3 flow/run_flow.py`` (the command of ``sequencer_flow``) at
-       8cd4149, outside CI. The power section of its ``6_finish.rpt``, and
-       the activity of the ports and of ``sae`` from ``get_property ...
-       activity``, typed by hand into OpenROAD on its final database (no
-       committed script repeats it). Its route and slack
-       figures equal run H's
    * - R4
      - ``reset_access`` at 00116ca with its save line widened to the cut
        rows' word and select lines, storage nodes and column controls, at
        ss_cold and 125 C and at ff_hot, 1.32 V and -40 C, outside CI; the
        same waveforms set the model's reset timing
+   * - P
+     - ``python3 flow/run_flow.py`` (the command of ``sequencer_flow``) at
+       8cd4149, outside CI. The power section of its ``6_finish.rpt``, and
+       the activity of the ports and of ``sae`` from ``get_property ...
+       activity``, typed by hand into OpenROAD on its final database (no
+       committed script repeats it). Its route and slack figures equal run
+       H's

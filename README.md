@@ -71,12 +71,12 @@ extracted layout and the rest is schematic.
 | Read access, access edge to latched data | at most 5 ns | 4.166 ns | ss_cold, 1.08 V, 125 C | extracted | K |
 | Read access, stretch | at most 3.5 ns | 4.166 ns, missed | ss_cold, 1.08 V, 125 C | extracted | K |
 | Idle current on `VDD` of `menvig_macro`, rows in retention, sequencer not counted | at most 8 uA | 1.520 uA | ff_hot | extracted | K |
-| Sequencer `menvig_seq` with its clock stopped, Liberty leakage as current | none | 0.164 uA at slow, 1.08 V, 125 C; 0.078 uA at fast, 1.32 V, -40 C; not measured at ff_hot | slow | stock OpenROAD flow | P |
+| Sequencer `menvig_seq` with its clock stopped, Liberty leakage as current | none | 0.164 uA at slow, 1.08 V, 125 C, and 0.078 uA at fast, 1.32 V, -40 C. Not measured at ff_hot | slow | stock OpenROAD flow | P |
 | Idle over footers held on, stretch | at most 0.30 | 0.468, missed | sf, 1.08 V, 125 C | extracted | K |
 | Hold margin, lowest of 30 samples | at least 100 mV | 251.8 mV | ff_hot, 1.08 V, 125 C | extracted | K |
 | Read margin, lowest of 30 samples | at least 100 mV | 233.6 mV | fs, 1.08 V, 125 C | extracted | K |
 | Supply current on `VDD` of `menvig_macro` at 100 MHz, reads and writes, sequencer not counted | at most 400 uA | 135.5 uA | tt | extracted | K |
-| Sequencer `menvig_seq` with its 800 MHz clock, Liberty power as current | none | 2.23 mA at slow, 1.08 V, 125 C; 2.80 mA at fast, 1.32 V, -40 C | fast | stock OpenROAD flow | P |
+| Sequencer `menvig_seq` with its 800 MHz clock, Liberty power as current | none | 2.23 mA at slow, 1.08 V, 125 C, and 2.80 mA at fast, 1.32 V, -40 C | fast | stock OpenROAD flow | P |
 | Model idle current against the whole macro's | within 25% | 0.50% | ss_cold | model against extracted | K |
 | Sequencer bench and reset test, failures | 0 | 0 | (logic) | RTL and model | K |
 | Sequencer flow, route violations | 0 | 0 | slow and fast | stock OpenROAD flow | K |
@@ -138,6 +138,8 @@ core's area is 6510 um2 (95.6 x 68.1 um with its footers and dummy ring).
 |---|---|
 | K | `.ci/run` (that is, `make test`) on a clean clone of ba84c12 with an empty `HOME`, held to two cores with `taskset -c 0,1` as on the CI machine: menvig and sram_array both SIGNOFF PASS, with the two stretch rows above missed and printed, and all five planted faults caught. Every figure above came out as in run H at c94efc7, the run that the datasheet's plots were drawn from |
 | J | The same on a clean clone of d27b593, on eight cores, with the same figures |
+| Q | The same as K on a clean clone of f05f0e3, on another machine, held to two cores: both SIGNOFF PASS, every figure in the tables above as in run K, and the CPU times below |
+| N | Q on eight cores, with the same figures as Q |
 | B2 | `signoff sim signoff/menvig.toml model --corner ss_cold --at temp=125` at c94efc7, outside CI, for the datasheet's access budget |
 | L2 | `signoff sim signoff/menvig.toml read_access --corner ff_hot --at vdd=1.32 --at temp=-40` at c94efc7, outside CI, for the fastest read and the first output change |
 | P | `python3 flow/run_flow.py` (the command of `sequencer_flow`) at 8cd4149, outside CI: the power section of its `6_finish.rpt`, and the activity of the ports and of `sae` from `get_property ... activity`, typed by hand into OpenROAD on its final database (no committed script repeats it). Its route and slack figures equal run K's |
@@ -162,11 +164,11 @@ lines are signoff's rows for the checkerboard at -40 and 125 C, such as
 `row checkerboard_corners, met on the schematic: 0 bits (at most 0)` (signoff
 says schematic because the periphery has no layout yet), and it writes the
 table of figures to `build/signoff/menvig.sim.checkerboard/spec/table.md`,
-with the values in `values.csv` beside it. `make test` takes about 53
-minutes on two cores (run K) and 19 minutes on eight (run J), and about 99
-CPU-minutes in all. Its last line for
-each configuration is signoff's verdict: only `SIGNOFF PASS` is signed off,
-and `SIGNOFF OPEN` means that every failure is on the list of open items in
+with the values in `values.csv` beside it. `make test` took 72 minutes on
+two cores (run Q) and 24 minutes on eight (run N), 133 CPU-minutes in all,
+and 53 minutes and 99 CPU-minutes on the faster machine of run K. Its last
+line for each configuration is signoff's verdict: only `SIGNOFF PASS` is
+signed off, and `SIGNOFF OPEN` means that every failure is on the list of open items in
 `signoff/pending`.
 
 Two targets run outside CI: `make crossings` runs each block's shortest bench
@@ -202,46 +204,51 @@ every bench at each corner and holds each figure to its limit.
 
 ## CPU time
 
-Run K took 98.8 CPU-minutes in all (user and system time of `.ci/run` and
-everything it started) and 53.4 minutes on two cores. Its longest run, the
-full array, took 11.0 minutes. Each figure below is the mean time of one run
-in run K, from the start of its deck or command to its last output, which
-for one ngspice thread with a core of its own is close to its CPU time. The
-flow runs on two threads, so its time here includes the share of a core that
-it gave to the run beside it. The planted faults rerun `column` and `model`
-at five corners each, `sequencer_bench` twice and the core's LVS, 491 s on
-two cores for the menvig faults. Under the planted word-line driver fault
-the whole macro's read in `model` is slow to converge and, at sf, stops
-short, so those runs take about twice as long. `read_access` reads two
-macros, the benign word and the one that the bitline coupling hurts most,
-and `model` runs a whole-macro read, idle point and hold curve of its own at
-each corner.
+Run Q took 132.6 CPU-minutes in all (user and system time of `.ci/run` and
+everything it started) and 71.9 minutes on two cores. Its longest run, the
+full array, took 14.3 minutes. That is over the 100 CPU-minutes that CI is
+allowed. Run K ran the same benches in 98.8 CPU-minutes and 53.4 minutes on
+two cores of another machine, and between ba84c12 and f05f0e3 only documents
+changed. Most benches ran 20 to 60 % longer in run Q, and every figure in
+the tables above came out the same, so the difference is the machine's. CI
+has to lose about a quarter of its time before it meets its budget on a
+machine like that of run Q. Run N, on eight cores of that machine, took 131
+CPU-minutes and 23.7 minutes.
 
-Run J, on eight cores, took 99.9 CPU-minutes and 18.5 minutes, and run H at
-c94efc7 took 89.6 CPU-minutes on eight cores. Between c94efc7 and ba84c12
-only comments, the model's reset timing and the test benches' request steps
-changed, and every figure came out the same, so the spread between runs is
-the machine's. The whole of CI sits just under the 100-minute limit, with no
-room for a new bench until time is found in the existing ones.
+Each figure below is the mean time of one run in run Q, from its command
+file to its last output file, which for one ngspice thread with a core of
+its own is close to its CPU time. The flow runs on two threads, so its time
+here includes the share of a core that it gave to the run beside it. The
+sram_array layout checks are signoff's own times for DRC, LVS and
+extraction. The planted faults rerun `column` and `model` at five corners
+each, `sequencer_bench` twice and the core's LVS, 716 s on two cores for
+the menvig faults. Under the planted word-line driver fault the whole
+macro's read in `model` is slow to converge and, at sf, stops short, so
+those runs take about twice as long. `read_access` reads two macros, the
+benign word and the one that the bitline coupling hurts most, and `model`
+runs a whole-macro read, idle point and hold curve of its own at each
+corner. The largest shares are `checkerboard` (27 minutes), the margin and
+offset runs (29 minutes), `model` with its fault (33 minutes) and
+`full_array` (14 minutes).
 
 | Configuration | Bench or check | Runs in CI | CPU time of one run | Measured in |
 |---|---|---|---|---|
-| menvig | checkerboard | 10 | 112 s | K |
-| menvig | full_array | 1 | 11.0 min | K |
-| menvig | read_access | 10 | 55 s | K |
-| menvig | reset_access | 2 | 224 s | K |
-| menvig | supply_current | 1 | 2.9 min | K |
-| menvig | idle | 11 | 15 s | K |
-| menvig | decoder | 5 | 16 s | K |
-| menvig | column | 5, and 5 more under a planted fault | 20 s, 36 s under the fault | K |
-| menvig | footer | 10 | 0.5 s | K |
-| menvig | write_margin | 20 | 0.3 s | K |
-| menvig | hold_margin | 300 | 1.2 s | K |
-| menvig | read_margin | 300 | 1.0 s | K |
-| menvig | sense_offset | 310 | 1.9 s | K |
-| menvig | model | 5, and 5 more under a planted fault | 91 s, 176 s under the fault | K |
-| menvig | sequencer_bench | 1, and 2 more under planted faults | 0.8 s | K |
-| menvig | sequencer_flow | 1 | 104 s on two threads | K |
-| sram_array | DRC, LVS and extraction of three cells | 1 | 33 s | K |
-| sram_array | array_retention | 5 | 13 s | K |
-| sram_array | layout_rules | 1 | 3 s | K |
+| menvig | checkerboard | 10 | 159 s | Q |
+| menvig | full_array | 1 | 14.3 min | Q |
+| menvig | read_access | 10 | 75 s | Q |
+| menvig | reset_access | 2 | 279 s | Q |
+| menvig | supply_current | 1 | 4.2 min | Q |
+| menvig | idle | 11 | 16 s | Q |
+| menvig | decoder | 5 | 19 s | Q |
+| menvig | column | 5, and 5 more under a planted fault | 26 s, 52 s under the fault | Q |
+| menvig | footer | 10 | 0.5 s | Q |
+| menvig | write_margin | 20 | 0.4 s | Q |
+| menvig | hold_margin | 300 | 1.7 s | Q |
+| menvig | read_margin | 300 | 1.6 s | Q |
+| menvig | sense_offset | 310 | 2.3 s | Q |
+| menvig | model | 5, and 5 more under a planted fault | 136 s, 258 s under the fault | Q |
+| menvig | sequencer_bench | 1, and 2 more under planted faults | 1.0 s | Q |
+| menvig | sequencer_flow | 1 | 102 s on two threads | Q |
+| sram_array | DRC, LVS and extraction of three cells | 1 | 49 s | Q |
+| sram_array | array_retention | 5 | 20 s | Q |
+| sram_array | layout_rules | 1 | 4 s | Q |
